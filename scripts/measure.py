@@ -1,0 +1,377 @@
+#!/usr/bin/env python3
+# azuref measurements
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+OUTPUTS = ("i1", "i2", "i3")
+TARGET_A = 100e-9
+TRIM_CODES = tuple(range(8))
+NOMINAL_CODE = 4
+
+# ngspice names a DC sweep's scale after the swept quantity, so a first column
+# called temp-sweep or v-sweep is taken as the temperature or supply column.
+SCALE_ALIASES = {"temp": ("temp-sweep",), "vdd": ("v-sweep",)}
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?|[+-]?(nan|inf|infinity)", re.IGNORECASE)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Data files
+
+def read_table(path, columns, min_rows=2):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: data file not found")
+
+    lines = []
+    for number, text in enumerate(path.read_text().splitlines(), start=1):
+        if text.strip():
+            lines.append((number, text.split()))
+    if not lines:
+        raise MeasureError(f"{path}: file is empty")
+
+    # Locate columns
+    names = lines[0][1]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: header repeats a column name: {' '.join(names)}")
+    positions = {}
+    for column in columns:
+        if column in names:
+            positions[column] = names.index(column)
+        elif names[0] in SCALE_ALIASES.get(column, ()):
+            positions[column] = 0
+        else:
+            raise MeasureError(f"{path}: column {column} is missing (header: {' '.join(names)})")
+
+    # Parse rows
+    rows = []
+    row_lines = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} entries where the header has {len(names)}")
+        for field in fields:
+            if not NUMBER.fullmatch(field):
+                raise MeasureError(f"{path}:{number}: entry {field!r} is not a number")
+        rows.append([float(field) for field in fields])
+        row_lines.append(number)
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} are needed")
+
+    # Reject NaN and infinity
+    data = np.array(rows)
+    table = {}
+    for column, position in positions.items():
+        values = data[:, position]
+        bad = np.flatnonzero(~np.isfinite(values))
+        if bad.size:
+            raise MeasureError(f"{path}:{row_lines[bad[0]]}: column {column} holds {values[bad[0]]}")
+        table[column] = values
+    return table
+
+
+def signoff_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    if not Path(folder).is_dir():
+        raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
+    return Path(folder)
+
+
+def signoff_vdd():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD {text!r} is not a number") from None
+    if not np.isfinite(value) or value <= 0:
+        raise MeasureError(f"SIGNOFF_VDD {text!r} is not a usable supply")
+    return value
+
+
+# Sweeps
+
+def sorted_sweep(x, y, name):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError(f"{name} sweep and current differ in length")
+    if x.size < 2:
+        raise MeasureError(f"{name} sweep has fewer than 2 points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{name} sweep holds NaN or infinity")
+    order = np.argsort(x, kind="stable")
+    x = x[order]
+    y = y[order]
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{name} sweep repeats a point")
+    return x, y
+
+
+def value_at(x, y, x_ref, name="sweep"):
+    x, y = sorted_sweep(x, y, name)
+
+    # Allow an overshoot of a part per billion because sweep end points are
+    # rounded when ngspice prints them.
+    slack = 1e-9 * (x[-1] - x[0])
+    if not x[0] - slack <= x_ref <= x[-1] + slack:
+        raise MeasureError(f"{name} reference {x_ref:g} lies outside the sweep {x[0]:g} to {x[-1]:g}")
+    return float(np.interp(x_ref, x, y))
+
+
+def spread_pct(x, y, x_ref, name):
+    x, y = sorted_sweep(x, y, name)
+    reference = value_at(x, y, x_ref, name)
+    if reference <= 0:
+        raise MeasureError(f"current at {name} {x_ref:g} is {reference:g}, not positive")
+    return float((y.max() - y.min()) / reference * 100)
+
+
+def box_drift_pct(temps, currents, t_ref=27.0):
+    return spread_pct(temps, currents, t_ref, "temperature")
+
+
+def line_pct(vdd, currents, v_ref):
+    return spread_pct(vdd, currents, v_ref, "supply")
+
+
+# Transients
+
+def check_transient(t, y, name="signal"):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape:
+        raise MeasureError(f"time and {name} differ in length")
+    if t.size < 2:
+        raise MeasureError(f"{name} has fewer than 2 time points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{name} holds NaN or infinity")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
+    if t[-1] <= t[0]:
+        raise MeasureError("run has zero length")
+    return t, y
+
+
+def window_mean(t, y, t0, t1):
+    t, y = check_transient(t, y)
+    if not t0 < t1:
+        raise MeasureError(f"window {t0:g} to {t1:g} s is empty")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"window {t0:g} to {t1:g} s is outside the run {t[0]:g} to {t[-1]:g} s")
+
+    # Clip to the window edges
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+
+    area = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2)
+    return float(area / (t1 - t0))
+
+
+def shift_pct(t, y, quiet, ripple):
+    quiet_mean = window_mean(t, y, *quiet)
+    ripple_mean = window_mean(t, y, *ripple)
+    if quiet_mean <= 0:
+        raise MeasureError(f"quiet mean current is {quiet_mean:g}, not positive")
+    return abs(ripple_mean - quiet_mean) / quiet_mean * 100
+
+
+def final_value(t, y, tail=0.02):
+    t, y = check_transient(t, y)
+    return window_mean(t, y, t[-1] - tail * (t[-1] - t[0]), t[-1])
+
+
+def rail_crossing(t, vdd, v_start=1.62):
+    t, vdd = check_transient(t, vdd, "vdd")
+
+    # Compare with a 1 uV margin because the low-supply corner ramps to exactly
+    # 1.62 V and rounding in the file must not hide the crossing.
+    above = vdd >= v_start - 1e-6
+    if not above.any():
+        raise MeasureError(f"vdd never reaches {v_start:g} V (peak {vdd.max():g} V)")
+    first = int(np.argmax(above))
+    if first == 0:
+        raise MeasureError(f"vdd is already {vdd[0]:g} V at the first sample, so the ramp is not in the run")
+
+    low, high = first - 1, first
+    fraction = (v_start - vdd[low]) / (vdd[high] - vdd[low])
+    return float(t[low] + min(max(fraction, 0.0), 1.0) * (t[high] - t[low]))
+
+
+def settle_time(t, vdd, y, v_start=1.62, tol=0.01, tail=0.02):
+    t, y = check_transient(t, y, "output")
+    start = rail_crossing(t, vdd, v_start)
+    final = final_value(t, y, tail)
+    if final <= 0:
+        raise MeasureError(f"final output {final:g} is not positive")
+
+    band = tol * final
+    outside = np.abs(y - final) > band
+    if outside[-1]:
+        raise MeasureError(f"output {y[-1]:g} is still outside {tol * 100:g}% of {final:g} at the last sample")
+    if not outside.any():
+        return 0.0
+
+    # Interpolate the band entry after the last excursion
+    last = int(np.flatnonzero(outside)[-1])
+    edge = final + band if y[last] > final else final - band
+    fraction = (edge - y[last]) / (y[last + 1] - y[last])
+    entry = t[last] + fraction * (t[last + 1] - t[last])
+    return float(max(0.0, entry - start))
+
+
+# Trim
+
+def trim_figures(codes, currents, target=TARGET_A):
+    codes = np.asarray(codes, dtype=float)
+    rounded = np.rint(codes)
+    if np.any(np.abs(codes - rounded) > 1e-6):
+        raise MeasureError(f"trim codes are not whole numbers: {codes}")
+    if sorted(rounded.astype(int).tolist()) != list(TRIM_CODES):
+        raise MeasureError(f"trim codes must be 0 to 7 once each, found {rounded.astype(int).tolist()}")
+    order = np.argsort(rounded)
+
+    table = []
+    for current in currents:
+        current = np.asarray(current, dtype=float)
+        if current.shape != codes.shape:
+            raise MeasureError("trim currents and codes differ in length")
+        if not np.all(np.isfinite(current)):
+            raise MeasureError("trim currents hold NaN or infinity")
+        table.append(current[order])
+    if not table:
+        raise MeasureError("no trim outputs")
+    table = np.array(table)
+
+    nominal = table[:, NOMINAL_CODE]
+    if np.any(nominal <= 0):
+        raise MeasureError(f"current at code {NOMINAL_CODE} is not positive: {nominal}")
+
+    # Pick the shared code
+    worst_error = np.max(np.abs(table - target), axis=0) / target * 100
+    best = int(np.argmin(worst_error))
+
+    steps = np.diff(table, axis=1)
+    return {
+        "best_code": best,
+        "trimmed_error_pct": float(worst_error[best]),
+        "monotonic": int(np.all(steps > 0)),
+        "range_pct": [float(value) for value in (table[:, -1] - table[:, 0]) / nominal * 100],
+        "step_pct": [float(value) for value in np.max(np.abs(steps), axis=1) / nominal * 100],
+    }
+
+
+# Commands
+
+def progress(message):
+    print(f"measure: {message}", file=sys.stderr)
+
+
+def load(folder, name, columns, min_rows):
+    path = folder / name
+    table = read_table(path, columns, min_rows)
+    progress(f"read {path}, {len(table[columns[0]])} points")
+    return table
+
+
+def run_temp(args, folder):
+    table = load(folder, "temp.dat", ("temp",) + OUTPUTS, 3)
+    return [("drift_pct", box_drift_pct(table["temp"], table[output])) for output in OUTPUTS]
+
+
+def run_line(args, folder):
+    vdd = signoff_vdd()
+    table = load(folder, "line.dat", ("vdd",) + OUTPUTS, 3)
+    return [("line_pct", line_pct(table["vdd"], table[output], vdd)) for output in OUTPUTS]
+
+
+def swing(t, y, t0, t1):
+    selected = y[(t >= t0) & (t <= t1)]
+    return float(np.ptp(selected)) if selected.size else 0.0
+
+
+def run_ripple(args, folder):
+    table = load(folder, "ripple.dat", ("time", "vdd") + OUTPUTS, 4)
+    t = table["time"]
+
+    # Refuse swapped windows, which would put the rippled mean in the denominator
+    quiet_swing = swing(t, table["vdd"], *args.quiet)
+    ripple_swing = swing(t, table["vdd"], *args.ripple)
+    if not ripple_swing > quiet_swing:
+        raise MeasureError(f"vdd swings {ripple_swing:g} V in the rippled window and {quiet_swing:g} V in the quiet one")
+
+    return [("shift_pct", shift_pct(t, table[output], args.quiet, args.ripple)) for output in OUTPUTS]
+
+
+def run_startup(args, folder):
+    settles = []
+    finals = []
+    for name in args.files:
+        table = load(folder, name, ("time", "vdd") + OUTPUTS, 5)
+        for output in OUTPUTS:
+            try:
+                settles.append(settle_time(table["time"], table["vdd"], table[output]))
+                finals.append(final_value(table["time"], table[output]))
+            except MeasureError as error:
+                raise MeasureError(f"{name} {output}: {error}") from None
+    return [("settle_us", max(settles) * 1e6), ("iout_end_na", min(finals) * 1e9)]
+
+
+def run_trim(args, folder):
+    table = load(folder, "trim.dat", ("code",) + OUTPUTS, len(TRIM_CODES))
+    figures = trim_figures(table["code"], [table[output] for output in OUTPUTS])
+    progress(f"best shared trim code {figures['best_code']}")
+    lines = [("trimmed_error_pct", figures["trimmed_error_pct"]), ("monotonic", figures["monotonic"])]
+    lines += [("range_pct", value) for value in figures["range_pct"]]
+    lines += [("step_pct", value) for value in figures["step_pct"]]
+    return lines
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(description="Measure azuref testbench results in $SIGNOFF_DIR.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    commands.add_parser("temp", help="box-method drift from temp.dat").set_defaults(handler=run_temp)
+    commands.add_parser("line", help="line regulation from line.dat at $SIGNOFF_VDD").set_defaults(handler=run_line)
+
+    ripple = commands.add_parser("ripple", help="mean current shift under supply ripple from ripple.dat")
+    ripple.add_argument("--quiet", nargs=2, type=float, required=True, metavar=("T0", "T1"))
+    ripple.add_argument("--ripple", nargs=2, type=float, required=True, metavar=("T2", "T3"))
+    ripple.set_defaults(handler=run_ripple)
+
+    startup = commands.add_parser("startup", help="settling time and end current of start-up runs")
+    startup.add_argument("--files", nargs="+", required=True, metavar="FILE")
+    startup.set_defaults(handler=run_startup)
+
+    commands.add_parser("trim", help="trim code figures from trim.dat").set_defaults(handler=run_trim)
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    try:
+        lines = args.handler(args, signoff_folder())
+    except MeasureError as error:
+        print(f"measure {args.command}: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print only after every figure is known
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
