@@ -3,8 +3,8 @@ azuref line regulation
 .include benches/tail_load.spice
 .options method=gear reltol=1e-4
 
-* power up at 1.62 V, then ramp slowly to 1.98 V through the source impedance
-vsup vsrc 0 pwl(0 0 10u 1.62 0.8m 1.62 4.8m 1.98 5m 1.98)
+* power up just below 1.62 V, then ramp slowly to just above 1.98 V, so the pin covers the range after the 10 ohm drop
+vsup vsrc 0 pwl(0 0 10u 1.615 0.8m 1.615 4.8m 1.985 5m 1.985)
 rsup vsrc vdd 10
 
 * trim code 4

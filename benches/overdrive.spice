@@ -23,7 +23,7 @@ save v(xdut.vbias) v(xdut.xcore.vr) @m.xdut.xcore.xmr9.msky130_fd_pr__nfet_01v8[
 
 * V_OV of the lowest MR unit, whose source is on vss
 let overdrive = vector(7)
-let const.k = 0
+let k = 0
 foreach celsius 0 25 30 35 40 45 70
   set temp = $celsius
   tran 1u 1m

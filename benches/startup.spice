@@ -46,16 +46,15 @@ xhold ctrl holdgate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vddfree) v(vddheld) i(vfree1) i(vfree2) i(vfree3) i(vheld1) i(vheld2) i(vheld3)
+save v(vsrc) i(vfree1) i(vfree2) i(vfree3) i(vheld1) i(vheld2) i(vheld3)
 tran 0.5u $&tstop
 
-* write each start as its own file
-let vdd = v(vddfree)
+* write each start as its own file, with the rail taken at the source
+let vdd = v(vsrc)
 let i1 = i(vfree1)
 let i2 = i(vfree2)
 let i3 = i(vfree3)
 wrdata startup_free.dat vdd i1 i2 i3
-let vdd = v(vddheld)
 let i1 = i(vheld1)
 let i2 = i(vheld2)
 let i3 = i(vheld3)

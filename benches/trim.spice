@@ -31,7 +31,7 @@ save i(vmeas1) i(vmeas2) i(vmeas3)
 tran 0.5u 3m
 
 * average the last 100 us of each code
-let code_end = (0.9m, 1.2m, 1.5m, 1.8m, 2.1m, 2.4m, 2.7m, 3m)
+compose code_end values 0.9m 1.2m 1.5m 1.8m 2.1m 2.4m 2.7m 3m
 let sum1 = vector(8)
 let sum2 = vector(8)
 let sum3 = vector(8)

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import trapezoid
 
 OUTPUTS = ("i1", "i2", "i3")
 TARGET_A = 100e-9
@@ -176,8 +177,7 @@ def window_mean(t, y, t0, t1):
     times = np.concatenate(([t0], t[inside], [t1]))
     values = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
 
-    area = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2)
-    return float(area / (t1 - t0))
+    return float(trapezoid(values, times) / (t1 - t0))
 
 
 def shift_pct(t, y, quiet, ripple):

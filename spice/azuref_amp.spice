@@ -22,5 +22,5 @@ xns2 out nsb ns2 vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 p
 xns2b ns2 nsb vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * compensation
-xcc out vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8.2 pF dominant pole on ctrl, below the MR and pg poles near 30 kHz
+xcc out vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF dominant pole on ctrl, below the MR and pg poles near 30 kHz, with margin at ff_hot
 .ends azuref_amp

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the
+requirement and the plan. Each finding below is a failing case worked by hand
+from the PDK model files. The fix column says what the design does now, and
+the last column names the run that covers the case. A second reading of the
+plan added the two R cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - tt, 0 to 70 C. With V_TH plus a pure PTAT term in V_BIAS, the kit's
+       voff (-0.105 V, no temperature coefficient) and ute = -1.81 leave a
+       current drift near 20 %.
+     - high
+     - MD2 is a stack of 30 MR units in strong inversion at 200 nA, so voff
+       leaves V_BIAS and V_OV holds a large part that rises slower than T.
+       Three subthreshold pairs add the PTAT rest. The zero-TC point was
+       placed by a sweep of MR and MD2 lengths and the pair count.
+     - ``overdrive`` design bench at tt, ss_cold and ff_hot, and the ``temp``
+       bench at every corner (row temp_drift).
+   * - DR2
+     - ss_cold, 1.62 V. The pfet_01v8 threshold is near 1.1 V, so a pg diode
+       in moderate inversion leaves no room for an nfet cascode.
+     - high
+     - Every pg pfet runs in weak inversion (W/L 2 per unit, ten units per
+       200 nA branch). No nfet cascode sits under a pfet diode. The amplifier
+       has a pfet input pair on va and vb near 0.45 V.
+     - ``op``, ``line`` and ``startup`` benches at ss_cold.
+   * - DR3
+     - ss. A narrow MR and a wide MD2 fall in different model bins, so the
+       current drops by 27 % and cannot be trimmed back.
+     - high
+     - MD1, MD2, MR, MA, MB and the pair devices are all W of at least 7 um
+       per device, with L of 10 or 20 um, outside the 4 to 8 um bin. MD2 and
+       MR use the same W 7 L 20 unit.
+     - ``trim`` bench at ss_cold and ff_hot (row iout_trimmed).
+   * - DR4
+     - tt, 30 samples. The budget left out the voff mismatch, the reuse of
+       the first pair's ratio, the loop factor and each output's own pfet.
+     - high
+     - Each bias-generator pair sets its own ratio from its own tail. The
+       large devices (MR 1,400 um2, MD2 4,200 um2, MB 2,400 um2, each mirror
+       output 218 um2) keep sigma/mean near 2.4 %.
+     - ``op`` bench, 30 fixed-seed samples at tt (rows mismatch_out1 to 3).
+   * - DR5
+     - tt, 1 us ramp to 1.98 V. The start-up pulls pg down, vb charges to
+       vdd, and the amplifier latches ctrl at its off rail.
+     - high
+     - ctrl is now the gate of the nfet that sets the pg diode current, so
+       its conducting end is high. While armed, the start-up pulls pg down
+       and drives ctrl high. It releases on the sense copy of branch B,
+       which needs vb and vbias up. The amplifier has balanced pull-downs so
+       that it drives ctrl low when vb leaves its input range.
+     - ``startup`` bench, free start and a start with ctrl held at 0 V until
+       the rail reaches 1.62 V (rows startup_settle and startup_alive).
+   * - DR6
+     - tt. A Miller capacitor across two high-impedance nodes leaves a
+       right-half-plane zero and about 30 degrees of margin.
+     - high
+     - MA and MB are both diode-connected, so va and vb are low-impedance
+       and ctrl is the only high-impedance node. An 8.2 pF cap_mim_m3_1 on
+       ctrl is the dominant pole, below the MR stack and pg poles near
+       30 kHz. No nulling device is used.
+     - ``loop`` bench at every corner (row phase_margin).
+   * - DR7
+     - The drift budget summed to exactly 3 % with nothing for extraction,
+       and the area budget had no room for the larger devices of DR4.
+     - medium
+     - Drift is budgeted as 1 % curvature, 1 % residual and 1 % for the
+       extracted netlist. Area has no limit and is reported.
+     - ``temp`` bench at every corner. Area rows wait for the layout.
+   * - R1
+     - The nulling transistor of the plan, gate on vbias and channel at vb,
+       is cut off, so the capacitor is disconnected near the unity-gain
+       frequency.
+     - high
+     - Does not arise. The compensation has no nulling device, because the
+       loop has one high-impedance node (DR6).
+     - ``loop`` bench at every corner.
+   * - R2
+     - 1 ms ramp to 1.98 V. Holding ctrl off until the ramp ends uses 182 of
+       the 200 us allowed after the rail reaches 1.62 V.
+     - high
+     - The startup bench releases ctrl when the rail reaches 1.62 V, and the
+       200 us still count from that moment.
+     - ``startup`` bench, held case, every corner, both ramps and ends.
+
+Changes since the review
+------------------------
+
+The design differs from the reviewed plan in four places: both core nfets are
+diode-connected, ctrl drives a pg diode branch instead of a pfet gate, the
+compensation has no nulling device, and the core branches carry 200 nA each
+instead of 100 nA. These changes have not been through an independent review
+yet, which is listed in signoff/pending.
