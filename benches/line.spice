@@ -3,8 +3,9 @@ azuref line regulation
 .include benches/tail_load.spice
 .options method=gear reltol=1e-4
 
-* power up just below 1.62 V, then ramp slowly to just above 1.98 V, so the pin covers the range after the 10 ohm drop
-vsup vsrc 0 pwl(0 0 10u 1.615 0.8m 1.615 4.8m 1.985 5m 1.985)
+* power up at the corner supply, then ramp slowly from just below 1.62 V to just
+* above 1.98 V, so the pin covers the range after the 10 ohm drop
+vsup vsrc 0 pwl(0 0 10u {vdd} 0.6m {vdd} 0.8m 1.615 1m 1.615 5m 1.985)
 rsup vsrc vdd 10
 
 * trim code 4
@@ -28,7 +29,7 @@ save v(vdd) i(vmeas1) i(vmeas2) i(vmeas3)
 tran 2u 5m
 
 * sample the 4 ms ramp, 37 points at 10 mV steps of the source
-let stamps = 0.8m + 4m*vector(37)/36
+let stamps = 1m + 4m*vector(37)/36
 let supply = vector(37)
 let sample1 = vector(37)
 let sample2 = vector(37)

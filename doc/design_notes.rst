@@ -35,7 +35,10 @@ lowest MR unit and s_OV = T*d(ln V_OV)/dT at 35 C:
      - 587 mV
      - 0.93
    * - ss_cold
-     - OVERDRIVE_SS
+     - 471 mV
+     - 526 mV
+     - 583 mV
+     - 0.94
    * - ff_hot
      - OVERDRIVE_FF
 

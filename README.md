@@ -23,7 +23,29 @@ The core is a beta multiplier whose resistor is a triode nfet_01v8 stack, MR. Tw
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is extracted yet) and come from `signoff run signoff/azuref.toml`, the run that `make test` and CI make. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| iout_typical, each output at code 4 | 95 to 105 nA | 96.70 nA | | | met |
+| iout_trimmed, error at the best code | at most 5 % | 0.62 % | 0.70 % | 1.09 % | met |
+| temp_drift, box method over 0 to 70 C | at most 3 % | 1.36 % | 1.57 % | 1.26 % | met |
+| temp_drift_typical (stretch) | at most 1 % | 1.36 % | | | missed |
+| line_regulation over 1.62 to 1.98 V | at most 1 % | see below | see below | 0.099 % | met where run |
+| supply_current | at most 2.5 uA | 1.59 uA | | | met |
+| ripple_shift, 50 mVpp at 10 MHz | at most 2 % | 0.15 % | 0.33 % | 0.87 % | met |
+| supply_sensitivity at 1 MHz (stretch) | below 10 %/V | 93 %/V | 106 %/V | 80 %/V | missed |
+| startup_settle, worst of ramps and ends | at most 200 us | 304 to 865 us | 307 to 919 us | 413 to 802 us | missed, pending |
+| startup_alive, output at the end | at least 50 nA | 96.3 nA | 94.3 nA | 98.7 nA | met |
+| phase_margin | at least 45 deg | 78.2 deg | 87.0 deg | 65.8 deg | met |
+| mismatch_out1, 2, 3, sigma/mean of 30 samples | at most 5 % | 2.28, 2.52, 2.30 % | | | met |
+| trim_monotonic | 1 | 1 | 1 | 1 | met |
+| trim_range (stretch) | none | 28.3 % | 28.6 % | 28.0 % | reported |
+| trim_step (stretch) | none | 4.07 % | 4.36 % | 4.41 % | reported |
+| model_agreement | at most 1 % | | | | no model yet, pending |
+| core_area, biasgen_area (stretch) | none | | | | no layout yet |
+
+LINE_NOTE
 
 ## Pins
 
