@@ -40,7 +40,10 @@ lowest MR unit and s_OV = T*d(ln V_OV)/dT at 35 C:
      - 583 mV
      - 0.94
    * - ff_hot
-     - OVERDRIVE_FF
+     - 479 mV
+     - 534 mV
+     - 591 mV
+     - 0.93
 
 At tt V_DS moves from 40.3 to 49.6 mV over the range (s_DS about 0.91), so
 s_DS + s_OV is 1.84. V_DS/V_OV stays below 0.1, which keeps MR close to a
@@ -83,8 +86,18 @@ Negative phase margin.
   vbias makes it a distributed RC, through the pg diode pole and through
   the amplifier mirror pole. The core branches were raised to 200 nA, which
   halves the MR stack and cuts its RC by four. The amplifier load became
-  L 10 and the compensation cap 8.2 pF. The ``loop`` bench then gives
-  53 degrees at 9.5 kHz at tt.
+  L 10 and the compensation cap 8.2 pF, which gave 53 degrees at 9.5 kHz
+  at tt but 41 degrees at ff_hot, where the reference settled into a
+  relaxation oscillation between 65 nA and 2.7 uA. With 12.8 pF the
+  ``loop`` bench gives 78, 87 and 66 degrees at tt, ss_cold and ff_hot in
+  ``signoff run``.
+
+Start-up settles too slowly.
+  After release the loop undershoots to a few tens of nA, and the slow
+  loop (12.8 pF on ctrl, amplifier tail near 40 nA) and the slow vbias node
+  (the MR gate capacitance behind a 40 nA diode) take 300 to 900 us to
+  come back within 1 %. This misses the 200 us row and is listed in
+  signoff/pending.
 
 Narrow long devices stop the simulator at ss.
   pfet_01v8 and nfet_01v8 with W 0.42 or 1 um and L 20 um have a negative

@@ -67,7 +67,7 @@ plan added the two R cases.
        right-half-plane zero and about 30 degrees of margin.
      - high
      - MA and MB are both diode-connected, so va and vb are low-impedance
-       and ctrl is the only high-impedance node. An 8.2 pF cap_mim_m3_1 on
+       and ctrl is the only high-impedance node. A 12.8 pF cap_mim_m3_1 on
        ctrl is the dominant pole, below the MR stack and pg poles near
        30 kHz. No nulling device is used.
      - ``loop`` bench at every corner (row phase_margin).

@@ -62,7 +62,7 @@ LINE_NOTE
 |---|---|---|
 | azuref_core | spice/azuref_core.spice | pg diode set by ctrl, branches A and B at 200 nA each, MA, MB, MR, sense copy of branch B |
 | azuref_biasgen | spice/azuref_biasgen.spice | MD1 tail reference, MD2 stack, three subthreshold pairs, vbias filter cap |
-| azuref_amp | spice/azuref_amp.spice | five-transistor amplifier with pfet inputs on va and vb, output ctrl, 8.2 pF cap_mim_m3_1 |
+| azuref_amp | spice/azuref_amp.spice | five-transistor amplifier with pfet inputs on va and vb, output ctrl, 12.8 pF cap_mim_m3_1 |
 | azuref_startup | spice/azuref_startup.spice | weak pull-up on sense, kick on pg and ctrl while armed |
 | azuref_mirror | spice/azuref_mirror.spice | cascoded pfet outputs with binary trim legs, trim inverters |
 | azuref | spice/azuref.spice | top level, wiring only |
