@@ -23,7 +23,7 @@ The core is a beta multiplier whose resistor is a triode nfet_01v8 stack, MR. Tw
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet) and come from `signoff run signoff/azuref.toml`, the run that `make test` and CI make. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C).
+All figures are from the schematic (no layout is extracted yet) and come from `signoff run signoff/azuref.toml`, the run that `make test` and CI make. The same figures came from `.ci/run` on a fresh clone. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ All figures are from the schematic (no layout is extracted yet) and come from `s
 | iout_trimmed, error at the best code | at most 5 % | 0.62 % | 0.70 % | 1.09 % | met |
 | temp_drift, box method over 0 to 70 C | at most 3 % | 1.36 % | 1.57 % | 1.26 % | met |
 | temp_drift_typical (stretch) | at most 1 % | 1.36 % | | | missed |
-| line_regulation over 1.62 to 1.98 V | at most 1 % | see below | see below | 0.099 % | met where run |
+| line_regulation over 1.62 to 1.98 V | at most 1 % | 0.042 % | 0.121 % | 0.099 % | met |
 | supply_current | at most 2.5 uA | 1.59 uA | | | met |
 | ripple_shift, 50 mVpp at 10 MHz | at most 2 % | 0.15 % | 0.33 % | 0.87 % | met |
 | supply_sensitivity at 1 MHz (stretch) | below 10 %/V | 93 %/V | 106 %/V | 80 %/V | missed |
@@ -45,7 +45,6 @@ All figures are from the schematic (no layout is extracted yet) and come from `s
 | model_agreement | at most 1 % | | | | no model yet, pending |
 | core_area, biasgen_area (stretch) | none | | | | no layout yet |
 
-LINE_NOTE
 
 ## Pins
 
@@ -84,4 +83,4 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 
 Nothing in azuref is clocked and it contains no synthesised logic, so the logic items of the sign-off (Icarus reset test, the OpenROAD flow and a logic fault) do not apply.
 
-CI_TIME
+`.ci/run` on a fresh clone with an empty HOME took 492 s for `make test` on an 8-core machine, and its `signoff run` ended in SIGNOFF OPEN with the open items of signoff/pending.
