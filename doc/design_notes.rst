@@ -2,7 +2,10 @@ Design notes
 ============
 
 These notes keep each design failure met while azuref was sized, with its
-cause and the fix that went in. Figures name the run that made them.
+cause and the fix that went in. Figures name the run that made them. Where
+no bench is named, the figure comes from a scratch deck at tt (a 2 ms
+power-up transient or a loop-break ac run of the same blocks) that is not
+part of the project and is not rerun by CI.
 
 Overdrive and its slope
 -----------------------
@@ -73,7 +76,9 @@ Start-up held the loop.
   With one MB finger in the sense copy and a 53 nA pull-up, sense stayed at
   0.59 V in the operating point and the kick stole current from the loop.
   The sense copy has four MB fingers and the pull-up is a chain of twenty
-  long pfets (35 nA at tt).
+  long pfets (35 nA at tt, 54 nA at ff_hot). That is above the 30 nA that
+  the plan budgets for the released start-up, and it is counted in the
+  supply_current figure of the ``op`` bench.
 
 Release too early.
   A pull-up cut off by vbias released the start-up as soon as the kick had

@@ -49,7 +49,8 @@ plan added the two R cases.
      - high
      - Each bias-generator pair sets its own ratio from its own tail. The
        large devices (MR 1,400 um2, MD2 4,200 um2, MB 2,400 um2, each mirror
-       output 218 um2) keep sigma/mean near 2.4 %.
+       output 218 um2) give a sigma/mean of 2.3 to 2.5 % in the ``op`` bench
+       of ``signoff run``.
      - ``op`` bench, 30 fixed-seed samples at tt (rows mismatch_out1 to 3).
    * - DR5
      - tt, 1 us ramp to 1.98 V. The start-up pulls pg down, vb charges to
