@@ -104,6 +104,22 @@ Start-up settles too slowly.
   come back within 1 %. This misses the 200 us row and is listed in
   signoff/pending.
 
+  A second attempt, in scratch decks outside the project, replaced the
+  start-up by one with a timer that copies the vbias charge from pg, a
+  limited ctrl kick that fades over about 10 us, and a diode clamp from vb
+  to va in the amplifier. It removed every oscillation and brought the
+  worst case to 425 us with 8.2 pF on ctrl and 483 us with 12.8 pF, over
+  24 cases of corner, end supply, ramp and held ctrl. It showed the cause:
+  with the loop closed, vbias has one real pole near 2.3 kHz (a time
+  constant of 65 to 70 us at tt) that an ideal amplifier barely moves, so
+  it belongs to the core and bias generator. A 1 mV error on vbias moves
+  the output by about 0.2 %, so every 5 mV of vbias error at release costs
+  one time constant. The start-up cannot see vbias well enough to hand over
+  within a few mV. The next attempt therefore has to speed up the vbias
+  node itself (more current in the last pair or a buffer in front of the MR
+  gates) rather than the start-up. That version did not land, so the
+  figures of signoff/pending are those of the landed design.
+
 Narrow long devices stop the simulator at ss.
   pfet_01v8 and nfet_01v8 with W 0.42 or 1 um and L 20 um have a negative
   Pclm in the ss models, and ngspice stops. The start-up uses W 0.6 um.
