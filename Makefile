@@ -4,14 +4,28 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := op trim temp line ripple psr startup loop
 
-.PHONY: sim test pytest signoff overdrive $(BENCHES)
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/azuref_core.gds build/layout/azuref_biasgen.gds
+
+CROSSINGS := ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
+
+.PHONY: sim test pytest signoff layout crossings overdrive $(BENCHES)
 
 # main job: output and supply currents at tt
 sim:
 	signoff sim signoff/azuref.toml op --corner tt
 
-# measurement tests, then the whole sign-off on every configuration
-test: pytest signoff
+# measurement tests, layouts, then the whole sign-off on every configuration
+test: pytest layout signoff
+
+# drawn blocks, from their Magic scripts
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
 
 pytest:
 	python3 -m pytest -q tests
@@ -31,3 +45,8 @@ $(BENCHES):
 # design bench for the overdrive and its slope
 overdrive:
 	signoff sim signoff/azuref.toml overdrive --corner $(CORNER) --schematic
+
+# op, loop and start-up once at the crossings of the ranges, outside CI
+crossings: layout
+	signoff sim crossings/azuref_crossings.toml op loop --corner $(CROSSINGS) --out build/crossings/steady
+	signoff sim crossings/azuref_crossings.toml startup --corner $(CROSSINGS) --at ramp=1u,1m --out build/crossings/startup

@@ -22,7 +22,7 @@ xload3 load3 0 azuref_tail_load
 
 * Start the operating point near the conducting state, because a dead
 * core is also a solution and .op can land on it.
-.nodeset v(xdut.pg)=0.9 v(xdut.ctrl)=0.49 v(xdut.va)=0.45 v(xdut.vb)=0.45 v(xdut.vbias)=1.04 v(xdut.sense)=0
+.nodeset v(xdut.pg)=0.9 v(xdut.ctrl)=0.49 v(xdut.va)=0.45 v(xdut.vb)=0.45 v(xdut.vbias)=1.04 v(xdut.hold)=0
 
 .control
 op

@@ -23,10 +23,10 @@ xfreeload2 freeload2 0 azuref_tail_load
 xfreeload3 freeload3 0 azuref_tail_load
 
 * second copy wired from its blocks, with ctrl held at its off rail
-xcore vddheld 0 pg ctrl vbias va vb sense azuref_core
+xcore vddheld 0 pg ctrl vbias va vb azuref_core
 xbias vddheld 0 pg vbias azuref_biasgen
-xamp vddheld 0 va vb ctrl pg azuref_amp
-xstart vddheld 0 pg ctrl sense azuref_startup
+xamp vddheld 0 va vb ctrl pg hold azuref_amp
+xstart vddheld 0 pg ctrl vbias va hold azuref_startup
 rheld0 trimheld0 0 1k
 rheld1 trimheld1 0 1k
 rheld2 trimheld2 vddheld 1k

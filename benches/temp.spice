@@ -26,17 +26,17 @@ set wr_singlescale
 set wr_vecnames
 save i(vmeas1) i(vmeas2) i(vmeas3)
 
-* power up at each of 15 temperatures, average the last 100 us
+* power up at each of 15 temperatures, average the last 200 us
 let sum1 = vector(15)
 let sum2 = vector(15)
 let sum3 = vector(15)
 let k = 0
 foreach celsius 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70
   set temp = $celsius
-  tran 0.5u 1m
-  meas tran m1 avg i(vmeas1) from=0.9m to=1m
-  meas tran m2 avg i(vmeas2) from=0.9m to=1m
-  meas tran m3 avg i(vmeas3) from=0.9m to=1m
+  tran 0.5u 1.4m
+  meas tran m1 avg i(vmeas1) from=1.2m to=1.4m
+  meas tran m2 avg i(vmeas2) from=1.2m to=1.4m
+  meas tran m3 avg i(vmeas3) from=1.2m to=1.4m
   let const.sum1[const.k] = m1
   let const.sum2[const.k] = m2
   let const.sum3[const.k] = m3

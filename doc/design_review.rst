@@ -94,12 +94,39 @@ plan added the two R cases.
      - The startup bench releases ctrl when the rail reaches 1.62 V, and the
        200 us still count from that moment.
      - ``startup`` bench, held case, every corner, both ramps and ends.
+   * - DR8
+     - ss_cold, 1 ms ramp to 1.62 V. The first start-up sensed a copy of
+       branch B with its gate on vb, which rises to 1.3 V exactly while MR is
+       off. It released with the output at 9 nA, the amplifier drove ctrl to
+       0 V and the outputs sat below 10 nA for about 400 us.
+     - high
+     - The release sense is a copy of branch A (six MA fingers, gate on va)
+       over four MR units on vbias, against a pull-up in ratio to the core
+       current. It only wins once the MR units conduct at their working
+       resistance. While armed, the amplifier is switched off and ctrl is
+       held at a set level, so vb running above va cannot latch ctrl low.
+     - ``startup`` bench, free and held starts, every corner, both ramps and
+       both supply ends (rows startup_settle and startup_alive), and the
+       ff_cold crossing of ``make crossings``.
+   * - DR9
+     - ss_cold. With the compensation cap fixed on ctrl, the loop crossover
+       falls with the square of the current, from 4.67 kHz at 95 nA to
+       90 Hz at 10 nA, so a hand-over well below nominal cannot settle.
+     - high
+     - The start-up holds ctrl at a level that runs the core at 1.3 to 1.45
+       times nominal at every corner, and hands over from there. The
+       bias generator's slow nodes were sped up (MD2 at twice the current in
+       half the stack, four times the current in the last pair), which also
+       made room for a 6.4 pF compensation cap.
+     - ``loop`` bench at every corner: pm_deg at nominal (row phase_margin)
+       and pm_release_deg at the held ctrl level (row phase_margin_release).
 
-Changes since the review
-------------------------
+Review of the built design
+--------------------------
 
-The design differs from the reviewed plan in four places: both core nfets are
-diode-connected, ctrl drives a pg diode branch instead of a pfet gate, the
-compensation has no nulling device, and the core branches carry 200 nA each
-instead of 100 nA. These changes have not been through an independent review
-yet, which is listed in signoff/pending.
+The first built design departed from the plan in four ways: both core nfets
+are diode-connected, ctrl drives a pg diode branch instead of a pfet gate,
+the compensation has no nulling device, and the core branches carry 200 nA
+each. A reviewer with no part in the design read the netlists and benches
+and simulated copies of the startup and loop benches at tt and ss_cold. It
+found DR8 and DR9, which are entered in the table above with their fixes.

@@ -1,9 +1,10 @@
 * azuref error amplifier
-.subckt azuref_amp vdd vss inp inn out pbias
+.subckt azuref_amp vdd vss inp inn out pbias hold
 
 * tail
-xpt0 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two pg units, 40 nA
-xpt1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpt0 tail pbias tsw vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two pg units, 40 nA
+xpt1 tail pbias tsw vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtsw tsw hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the tail while the start-up holds ctrl
 
 * input pair
 xp1 dn inp tail vdd sky130_fd_pr__pfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ W/L 8, weak inversion; 200 um2 for offset
@@ -15,6 +16,7 @@ xn2 out dn vss vss sky130_fd_pr__nfet_01v8 w=7 l=10 ad=2.03 as=2.03 pd=14.58 ps=
 
 * balanced output pull-down
 xps nsb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pg unit, 20 nA
+xnsoff nsb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stops the pull-downs while held
 xns nsb nsb vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xns1 dn nsb ns1 vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ two units in series, about 10 nA each side
 xns1b ns1 nsb vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -22,5 +24,5 @@ xns2 out nsb ns2 vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 p
 xns2b ns2 nsb vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * compensation
-xcc out vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF dominant pole on ctrl, below the MR and pg poles near 30 kHz, with margin at ff_hot
+xcc out vss sky130_fd_pr__cap_mim_m3_1 w=56.6 l=56.6 $ 6.4 pF dominant pole on ctrl, 7 to 11 kHz crossover, 66 degrees at ff_hot
 .ends azuref_amp

@@ -1,5 +1,5 @@
 * azuref core
-.subckt azuref_core vdd vss pg ctrl vbias va vb sense
+.subckt azuref_core vdd vss pg ctrl vbias va vb
 
 * pg diode, set by ctrl through mnc
 xpc0 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ten units, 200 nA keeps the pg pole near 180 kHz
@@ -85,17 +85,4 @@ xmr7 r7 vbias r8 vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 p
 xmr8 r8 vbias r9 vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmr9 r9 vbias vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* sense copy of branch B
-xmbs0 sense vb rs vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four MB fingers, about 120 nA of capacity at nominal current, conduct only with vb up
-xmbs1 sense vb rs vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmbs2 sense vb rs vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmbs3 sense vb rs vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmrs0 rs vbias rs1 vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ two MR units, conduct only with vbias above V_TH
-xmrs1 rs1 vbias vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
-
-* wire loads
-cwpg pg vss 100f
-cwva va vss 20f
-cwvb vb vss 20f
-cwctrl ctrl vss 20f
 .ends azuref_core

@@ -25,59 +25,59 @@ xgatediode4 cascode_gate cascode_gate gate_stack3 vdd sky130_fd_pr__pfet_01v8 w=
 * output 1
 * Stacks of L=5 units carry more than 1/n of a unit in the kit model, so
 * the stack widths are fitted in simulation rather than set to one unit.
-xmain1_1 sum1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.88 l=5 ad=3.1552 as=3.1552 pd=22.34 ps=22.34 $ 84 nA in four, 218 um2 for 1% matching to the core
-xmain1_2 sum1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.88 l=5 ad=3.1552 as=3.1552 pd=22.34 ps=22.34
-xmain1_3 sum1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.88 l=5 ad=3.1552 as=3.1552 pd=22.34 ps=22.34
-xmain1_4 sum1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.88 l=5 ad=3.1552 as=3.1552 pd=22.34 ps=22.34
-xbit2_1 leg2_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.18 l=5 ad=2.3722 as=2.3722 pd=16.94 ps=16.94 $ single unit, 16 nA
+xmain1_1 sum1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.26 l=5 ad=3.265 as=3.265 pd=23.1 ps=23.1 $ 84 nA in four, 225 um2 for 1% matching to the core, W set for 100 nA at tt
+xmain1_2 sum1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.26 l=5 ad=3.265 as=3.265 pd=23.1 ps=23.1
+xmain1_3 sum1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.26 l=5 ad=3.265 as=3.265 pd=23.1 ps=23.1
+xmain1_4 sum1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.26 l=5 ad=3.265 as=3.265 pd=23.1 ps=23.1
+xbit2_1 leg2_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.46 l=5 ad=2.453 as=2.453 pd=17.5 ps=17.5 $ single unit, 16 nA
 xswitch2_1 sum1 trimb2 leg2_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, keeps pg unswitched
-xbit1_1_1 stack1_1_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=5 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ three-high, 8 nA, W fitted to the stack
-xbit1_1_2 stack1_1_2 pg stack1_1_1 vdd sky130_fd_pr__pfet_01v8 w=9.5 l=5 ad=2.755 as=2.755 pd=19.58 ps=19.58
-xbit1_1_3 leg1_1 pg stack1_1_2 vdd sky130_fd_pr__pfet_01v8 w=9.5 l=5 ad=2.755 as=2.755 pd=19.58 ps=19.58
+xbit1_1_1 stack1_1_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=9.83 l=5 ad=2.851 as=2.851 pd=20.24 ps=20.24 $ three-high, 8 nA, W fitted to the stack
+xbit1_1_2 stack1_1_2 pg stack1_1_1 vdd sky130_fd_pr__pfet_01v8 w=9.83 l=5 ad=2.851 as=2.851 pd=20.24 ps=20.24
+xbit1_1_3 leg1_1 pg stack1_1_2 vdd sky130_fd_pr__pfet_01v8 w=9.83 l=5 ad=2.851 as=2.851 pd=20.24 ps=20.24
 xswitch1_1 sum1 trimb1 leg1_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbit0_1_1 stack0_1_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8 $ five-high, 4 nA, W kept above the 7 um bin edge
-xbit0_1_2 stack0_1_2 pg stack0_1_1 vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8
-xbit0_1_3 stack0_1_3 pg stack0_1_2 vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8
-xbit0_1_4 stack0_1_4 pg stack0_1_3 vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8
-xbit0_1_5 leg0_1 pg stack0_1_4 vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8
+xbit0_1_1 stack0_1_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3 $ five-high, 4 nA, W kept above the 7 um bin edge
+xbit0_1_2 stack0_1_2 pg stack0_1_1 vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3
+xbit0_1_3 stack0_1_3 pg stack0_1_2 vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3
+xbit0_1_4 stack0_1_4 pg stack0_1_3 vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3
+xbit0_1_5 leg0_1 pg stack0_1_4 vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3
 xswitch0_1 sum1 trimb0 leg0_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcascode1 iout1 cascode_gate sum1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, low VSG in weak inversion
 
 * output 2
-xmain2_1 sum2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.88 l=5 ad=3.1552 as=3.1552 pd=22.34 ps=22.34 $ 84 nA in four, 218 um2 for 1% matching to the core
-xmain2_2 sum2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.88 l=5 ad=3.1552 as=3.1552 pd=22.34 ps=22.34
-xmain2_3 sum2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.88 l=5 ad=3.1552 as=3.1552 pd=22.34 ps=22.34
-xmain2_4 sum2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.88 l=5 ad=3.1552 as=3.1552 pd=22.34 ps=22.34
-xbit2_2 leg2_2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.18 l=5 ad=2.3722 as=2.3722 pd=16.94 ps=16.94 $ single unit, 16 nA
+xmain2_1 sum2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.26 l=5 ad=3.265 as=3.265 pd=23.1 ps=23.1 $ 84 nA in four, 225 um2 for 1% matching to the core, W set for 100 nA at tt
+xmain2_2 sum2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.26 l=5 ad=3.265 as=3.265 pd=23.1 ps=23.1
+xmain2_3 sum2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.26 l=5 ad=3.265 as=3.265 pd=23.1 ps=23.1
+xmain2_4 sum2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.26 l=5 ad=3.265 as=3.265 pd=23.1 ps=23.1
+xbit2_2 leg2_2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.46 l=5 ad=2.453 as=2.453 pd=17.5 ps=17.5 $ single unit, 16 nA
 xswitch2_2 sum2 trimb2 leg2_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, keeps pg unswitched
-xbit1_2_1 stack1_2_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=5 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ three-high, 8 nA, W fitted to the stack
-xbit1_2_2 stack1_2_2 pg stack1_2_1 vdd sky130_fd_pr__pfet_01v8 w=9.5 l=5 ad=2.755 as=2.755 pd=19.58 ps=19.58
-xbit1_2_3 leg1_2 pg stack1_2_2 vdd sky130_fd_pr__pfet_01v8 w=9.5 l=5 ad=2.755 as=2.755 pd=19.58 ps=19.58
+xbit1_2_1 stack1_2_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=9.83 l=5 ad=2.851 as=2.851 pd=20.24 ps=20.24 $ three-high, 8 nA, W fitted to the stack
+xbit1_2_2 stack1_2_2 pg stack1_2_1 vdd sky130_fd_pr__pfet_01v8 w=9.83 l=5 ad=2.851 as=2.851 pd=20.24 ps=20.24
+xbit1_2_3 leg1_2 pg stack1_2_2 vdd sky130_fd_pr__pfet_01v8 w=9.83 l=5 ad=2.851 as=2.851 pd=20.24 ps=20.24
 xswitch1_2 sum2 trimb1 leg1_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbit0_2_1 stack0_2_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8 $ five-high, 4 nA, W kept above the 7 um bin edge
-xbit0_2_2 stack0_2_2 pg stack0_2_1 vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8
-xbit0_2_3 stack0_2_3 pg stack0_2_2 vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8
-xbit0_2_4 stack0_2_4 pg stack0_2_3 vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8
-xbit0_2_5 leg0_2 pg stack0_2_4 vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8
+xbit0_2_1 stack0_2_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3 $ five-high, 4 nA, W kept above the 7 um bin edge
+xbit0_2_2 stack0_2_2 pg stack0_2_1 vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3
+xbit0_2_3 stack0_2_3 pg stack0_2_2 vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3
+xbit0_2_4 stack0_2_4 pg stack0_2_3 vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3
+xbit0_2_5 leg0_2 pg stack0_2_4 vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3
 xswitch0_2 sum2 trimb0 leg0_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcascode2 iout2 cascode_gate sum2 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, low VSG in weak inversion
 
 * output 3
-xmain3_1 sum3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.88 l=5 ad=3.1552 as=3.1552 pd=22.34 ps=22.34 $ 84 nA in four, 218 um2 for 1% matching to the core
-xmain3_2 sum3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.88 l=5 ad=3.1552 as=3.1552 pd=22.34 ps=22.34
-xmain3_3 sum3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.88 l=5 ad=3.1552 as=3.1552 pd=22.34 ps=22.34
-xmain3_4 sum3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10.88 l=5 ad=3.1552 as=3.1552 pd=22.34 ps=22.34
-xbit2_3 leg2_3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.18 l=5 ad=2.3722 as=2.3722 pd=16.94 ps=16.94 $ single unit, 16 nA
+xmain3_1 sum3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.26 l=5 ad=3.265 as=3.265 pd=23.1 ps=23.1 $ 84 nA in four, 225 um2 for 1% matching to the core, W set for 100 nA at tt
+xmain3_2 sum3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.26 l=5 ad=3.265 as=3.265 pd=23.1 ps=23.1
+xmain3_3 sum3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.26 l=5 ad=3.265 as=3.265 pd=23.1 ps=23.1
+xmain3_4 sum3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.26 l=5 ad=3.265 as=3.265 pd=23.1 ps=23.1
+xbit2_3 leg2_3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.46 l=5 ad=2.453 as=2.453 pd=17.5 ps=17.5 $ single unit, 16 nA
 xswitch2_3 sum3 trimb2 leg2_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, keeps pg unswitched
-xbit1_3_1 stack1_3_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=5 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ three-high, 8 nA, W fitted to the stack
-xbit1_3_2 stack1_3_2 pg stack1_3_1 vdd sky130_fd_pr__pfet_01v8 w=9.5 l=5 ad=2.755 as=2.755 pd=19.58 ps=19.58
-xbit1_3_3 leg1_3 pg stack1_3_2 vdd sky130_fd_pr__pfet_01v8 w=9.5 l=5 ad=2.755 as=2.755 pd=19.58 ps=19.58
+xbit1_3_1 stack1_3_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=9.83 l=5 ad=2.851 as=2.851 pd=20.24 ps=20.24 $ three-high, 8 nA, W fitted to the stack
+xbit1_3_2 stack1_3_2 pg stack1_3_1 vdd sky130_fd_pr__pfet_01v8 w=9.83 l=5 ad=2.851 as=2.851 pd=20.24 ps=20.24
+xbit1_3_3 leg1_3 pg stack1_3_2 vdd sky130_fd_pr__pfet_01v8 w=9.83 l=5 ad=2.851 as=2.851 pd=20.24 ps=20.24
 xswitch1_3 sum3 trimb1 leg1_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbit0_3_1 stack0_3_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8 $ five-high, 4 nA, W kept above the 7 um bin edge
-xbit0_3_2 stack0_3_2 pg stack0_3_1 vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8
-xbit0_3_3 stack0_3_3 pg stack0_3_2 vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8
-xbit0_3_4 stack0_3_4 pg stack0_3_3 vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8
-xbit0_3_5 leg0_3 pg stack0_3_4 vdd sky130_fd_pr__pfet_01v8 w=7.11 l=5 ad=2.0619 as=2.0619 pd=14.8 ps=14.8
+xbit0_3_1 stack0_3_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3 $ five-high, 4 nA, W kept above the 7 um bin edge
+xbit0_3_2 stack0_3_2 pg stack0_3_1 vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3
+xbit0_3_3 stack0_3_3 pg stack0_3_2 vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3
+xbit0_3_4 stack0_3_4 pg stack0_3_3 vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3
+xbit0_3_5 leg0_3 pg stack0_3_4 vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 as=2.134 pd=15.3 ps=15.3
 xswitch0_3 sum3 trimb0 leg0_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcascode3 iout3 cascode_gate sum3 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, low VSG in weak inversion
 
