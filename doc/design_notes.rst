@@ -18,11 +18,14 @@ length, the MD2 stack length, the MD2 current and the number of pairs at tt,
 ss_cold and ff_hot. The flattest points all had MD2 well into strong
 inversion, with V_OV near 0.5 V. That is far more than the plan expected,
 because the strong-inversion overdrive of MD2 is the part of V_OV that rises
-slower than T. The design uses 10 MR units at 200 nA and 30 MD2 units at
-200 nA with three pairs.
+slower than T. The first design used 10 MR units at 200 nA and 30 MD2 units
+at 200 nA with three pairs. MD2 is now 15 units at 400 nA, which keeps its
+overdrive and quarters the time constant of its gate node (see Slow
+closed-loop mode below).
 
-The ``overdrive`` bench (``make overdrive CORNER=...``) prints V_OV of the
-lowest MR unit and s_OV = T*d(ln V_OV)/dT at 35 C:
+The ``overdrive`` bench (``make overdrive CORNER=...``, schematic) prints
+V_OV of the lowest MR unit and s_OV = T*d(ln V_OV)/dT at 35 C. The figures
+below are from that bench on the present design, with 15 MD2 units:
 
 .. list-table::
    :header-rows: 1
@@ -33,20 +36,20 @@ lowest MR unit and s_OV = T*d(ln V_OV)/dT at 35 C:
      - V_OV at 70 C
      - s_OV at 35 C
    * - tt
-     - 475 mV
-     - 530 mV
-     - 587 mV
-     - 0.93
+     - 478 mV
+     - 532 mV
+     - 589 mV
+     - 0.92
    * - ss_cold
-     - 471 mV
-     - 526 mV
-     - 583 mV
-     - 0.94
+     - 474 mV
+     - 528 mV
+     - 585 mV
+     - 0.92
    * - ff_hot
-     - 479 mV
-     - 534 mV
-     - 591 mV
-     - 0.93
+     - 482 mV
+     - 536 mV
+     - 593 mV
+     - 0.91
 
 At tt V_DS moves from 40.3 to 49.6 mV over the range (s_DS about 0.91), so
 s_DS + s_OV is 1.84. V_DS/V_OV stays below 0.1, which keeps MR close to a
@@ -97,28 +100,87 @@ Negative phase margin.
   ``loop`` bench gives 78, 87 and 66 degrees at tt, ss_cold and ff_hot in
   ``signoff run``.
 
-Start-up settles too slowly.
-  After release the loop undershoots to a few tens of nA, and the slow
-  loop (12.8 pF on ctrl, amplifier tail near 40 nA) and the slow vbias node
-  (the MR gate capacitance behind a 40 nA diode) take 300 to 900 us to
-  come back within 1 %. This misses the 200 us row and is listed in
-  signoff/pending.
+Start-up settles too slowly (first attempt, the landed circuit).
+  After release the loop undershot to a few tens of nA, and the slow loop
+  (12.8 pF on ctrl, amplifier tail near 40 nA) and the slow vbias node took
+  300 to 900 us to come back within 1 %. ``signoff run`` gave 304 to 919 us
+  against the 200 us of row startup_settle.
 
-  A second attempt, in scratch decks outside the project, replaced the
-  start-up by one with a timer that copies the vbias charge from pg, a
-  limited ctrl kick that fades over about 10 us, and a diode clamp from vb
-  to va in the amplifier. It removed every oscillation and brought the
-  worst case to 425 us with 8.2 pF on ctrl and 483 us with 12.8 pF, over
-  24 cases of corner, end supply, ramp and held ctrl. It showed the cause:
-  with the loop closed, vbias has one real pole near 2.3 kHz (a time
-  constant of 65 to 70 us at tt) that an ideal amplifier barely moves, so
-  it belongs to the core and bias generator. A 1 mV error on vbias moves
-  the output by about 0.2 %, so every 5 mV of vbias error at release costs
-  one time constant. The start-up cannot see vbias well enough to hand over
-  within a few mV. The next attempt therefore has to speed up the vbias
-  node itself (more current in the last pair or a buffer in front of the MR
-  gates) rather than the start-up. That version did not land, so the
-  figures of signoff/pending are those of the landed design.
+Start-up settles too slowly (second attempt).
+  A start-up with a timer that copies the vbias charge from pg, a limited
+  ctrl kick that fades over about 10 us, and a diode clamp from vb to va
+  removed every oscillation and brought the worst case to 425 us with
+  8.2 pF on ctrl and 483 us with 12.8 pF, over 24 cases of corner, end
+  supply, ramp and held ctrl, in scratch decks. It showed a slow mode of the
+  core and bias generator near 2.3 kHz. That version did not land.
+
+Release into a dead core (DR8).
+  The landed start-up sensed a copy of branch B with its gate on vb. vb runs
+  to the rail exactly while MR is off, so the copy conducted and the
+  start-up released with vbias still far below its level. The amplifier then
+  saw vb far above va and drove ctrl to 0 V. The sense copy now takes its
+  gate from va, which stays a diode voltage whatever MR does.
+
+Release as soon as MR conducts.
+  A copy of branch A over two MR units against a fixed leak still released
+  within 10 us of a hard pg kick, because at several times nominal current
+  the copy wins even with vbias 0.3 V short. The pull-up is now mostly a
+  pg mirror (three units, 0.3 of branch A), so the comparison is a ratio and
+  the copy only wins once the drop across its MR-like devices is below about
+  eta*V_T, that is once vbias suits the current.
+
+High-current latch with a strong ctrl pull-up.
+  A pfet of W 2 L 1 pulling ctrl to vdd ran every device into strong
+  inversion. The MR-like devices then degenerate the copy so much that the
+  start-up never releases. The hold now sets ctrl to a diode level instead
+  of pulling it to the rail.
+
+No re-arming with hysteresis.
+  Switching the leak off after release, with a MIM from vdd to arm a dead
+  core, let the core decay to zero after an early release, because a ratio
+  comparison cannot see a current falling as a whole. The leak stays on and
+  sets a floor below which the start-up re-arms.
+
+Amplifier latched ctrl low during the kick.
+  With its inputs at 0.5 to 1.1 V while MR was off, the amplifier's pair was
+  cut off and its balanced pull-downs held ctrl at 0 V, whatever the
+  start-up did. While armed, the start-up now switches the amplifier off (a
+  pfet in its tail and an nfet on the pull-down bias) and drives ctrl itself.
+
+Held ctrl and a pg kick.
+  A pg pull-down kick made current while the bench held ctrl at 0 V, so the
+  start-up released into a core that could not conduct, and the outputs sat
+  near 5 nA for 140 us after the bench let go (378 us at ss_cold, 1 ms ramp
+  to 1.62 V). The kick was replaced by six ctrl-nfet units that draw from pg
+  with their gate on hsrc, which is off while ctrl is held low from outside.
+
+Hold current spread over the corners.
+  The hold current first came from a pfet and then a long nfet stack with
+  the gate at vdd. Both spread by two to three times between ss_cold at
+  1.62 V and ff_hot at 1.98 V, so the core took over at 0.9 to 3 times
+  nominal. At three times nominal the loop crossover, which grows with the
+  square of the current, reached 50 kHz with 15 degrees of margin. The stack
+  gate now sits at two diode V_GS, so its overdrive rises at the slow and
+  cold corners where mobility is lower. The ``loop`` bench puts the
+  hand-over at 133, 145 and 132 nA at ss_cold, tt and ff_hot.
+
+Slow hold nodes after release.
+  hg and hsrc discharged only through their own diodes, so the stack and the
+  boost kept feeding pg at a falling rate for 200 us, and the loop followed
+  that drift (the output fell to 60 nA and settled after 250 us at ff_hot,
+  1.62 V). Two nfets on holdb now pull hg and hsrc to vss at release.
+
+Slow closed-loop mode.
+  Every node of the reference decayed with one 50 to 54 us mode after
+  release. In the loop gain it shows as a shelf between 1 and 8 kHz: the
+  beta multiplier's own positive feedback through vbias (about 0.4 of the
+  loop at low frequency) rolls off at the vbias pole, near 10 kHz, and
+  leaves a zero near 2 kHz. Freezing vbias for ac in a scratch copy of the
+  loop bench removed the shelf. MD2 at twice the current in half the stack
+  quarters the v0 time constant, and the last pair at four times its current
+  speeds vbias. The mode fell to about 40 us, the loop margins rose by 15
+  degrees at ff_hot, and that made room for 6.4 pF instead of 8.2 pF on
+  ctrl. Supply current at tt rose from 1.59 to 2.14 uA.
 
 Narrow long devices stop the simulator at ss.
   pfet_01v8 and nfet_01v8 with W 0.42 or 1 um and L 20 um have a negative
@@ -128,3 +190,27 @@ Ringing output current.
   With trapezoidal integration the output current rang by 6 % on the
   high-impedance output nodes while pg was steady. Every transient bench
   uses Gear integration.
+
+Layout
+------
+
+The core and the bias generator are drawn from the kit's Magic device
+generators, one instance per schematic unit, so LVS compares the units
+exactly. Both are clean in the kit's KLayout deck and Magic's full rules.
+
+- In the core, MA and MB form two rows of 15 with a dummy at each end, the
+  second row the first reversed, so the two share one centroid. The pg diode
+  and the branch A and B pfets form one row, ABC five times and then CBA five
+  times, with dummies. MR is one row of ten with a dummy at each end.
+- MR and MD2 are drawn without rotation, gate running vertically, so both
+  stacks see the same orientation.
+- In the bias generator, pair 3 is exactly symmetric (D I I T T O T T I I D).
+  Pairs 1 and 2 have one tail and one output finger each, and only one
+  device can sit at the centre, so their output and tail fingers sit half a
+  pitch (5.5 um) either side of the input fingers' centroid. MD1 sits between
+  the rows of pairs 3 and 1, two rows from the tail of pair 2.
+- The 37 pg units of the bias generator are three rows of 15 places, each
+  row reading the same both ways, so every group's centroid is the array
+  centre.
+- Magic's latch-up rules (every diffusion within 15 um of a tap) needed tap
+  lines between the rows of the bias generator's pair block.
