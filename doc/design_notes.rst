@@ -182,6 +182,31 @@ Slow closed-loop mode.
   degrees at ff_hot, and that made room for 6.4 pF instead of 8.2 pF on
   ctrl. Supply current at tt rose from 1.59 to 2.14 uA.
 
+Amplifier pull-downs floating while held.
+  Stopping the amplifier's balanced pull-downs while held left the middle
+  node of each two-unit pull-down floating. ngspice then took 3.9 ns steps
+  while the supply ramped through 0.4 to 0.8 V, and one start-up run at
+  ff_hot with the 1 ms ramp did not finish in the 30 minutes that signoff
+  allows. The pull-downs now stay biased while held. They sink about
+  10 nA from ctrl against the hold level, which lowers the hand-over current
+  a little.
+
+Start-up, third attempt (the present circuit).
+  The third attempt put together the changes above: release sense on a
+  copy of branch A with a ratio pull-up, amplifier switched off while held,
+  ctrl held on a diode fed from a V_GS-referenced stack, a pg boost gated by
+  hsrc, clean-up switches at release, the faster bias generator and 6.4 pF
+  on ctrl. It brought every case at tt and ff_hot within the 200 us of row
+  startup_settle and ss_cold to 192 to 205 us (``signoff sim
+  signoff/azuref.toml startup --corner ss_cold``, extracted core and bias
+  generator). What is left is the 40 to 45 us closed-loop mode described
+  under Slow closed-loop mode: from a hand-over about 20 % above nominal at
+  50 to 60 us, three to four of its time constants are needed to reach 1 %.
+  Shortening it further needs more loop bandwidth, which the pg node pole
+  (near 35 kHz at ff_hot) limits, or less positive feedback through vbias,
+  which the temperature compensation sets. The row stays in signoff/pending
+  with the figures of the sign-off run.
+
 Narrow long devices stop the simulator at ss.
   pfet_01v8 and nfet_01v8 with W 0.42 or 1 um and L 20 um have a negative
   Pclm in the ss models, and ngspice stops. The start-up uses W 0.6 um.
