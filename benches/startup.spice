@@ -1,7 +1,10 @@
 azuref start-up
 .include spice/azuref.spice
 .include benches/tail_load.spice
-.options method=gear reltol=1e-4
+* abstol 1 fA: while the rail is below 0.1 V every current is far below the
+* default 1 pA, and with that default the ff_hot run with the 1 ms ramp took
+* 1 ns steps while the rail was at 4 to 30 mV (15 minutes instead of 46 s)
+.options method=gear reltol=1e-4 abstol=1e-15
 .param release={ramp*1.62/vdd}
 .csparam tstop={ramp+1m}
 

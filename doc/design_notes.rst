@@ -161,8 +161,10 @@ Hold current spread over the corners.
   nominal. At three times nominal the loop crossover, which grows with the
   square of the current, reached 50 kHz with 15 degrees of margin. The stack
   gate now sits at two diode V_GS, so its overdrive rises at the slow and
-  cold corners where mobility is lower. The ``loop`` bench puts the
-  hand-over at 133, 145 and 132 nA at ss_cold, tt and ff_hot.
+  cold corners where mobility is lower. The ``loop`` bench put the
+  hand-over at 133, 145 and 132 nA at ss_cold, tt and ff_hot before the
+  pull-down change below, and at 115, 126 and 114 nA in the sign-off run
+  of signoff/azuref.toml.
 
 Slow hold nodes after release.
   hg and hsrc discharged only through their own diodes, so the stack and the
@@ -196,16 +198,32 @@ Start-up, third attempt (the present circuit).
   copy of branch A with a ratio pull-up, amplifier switched off while held,
   ctrl held on a diode fed from a V_GS-referenced stack, a pg boost gated by
   hsrc, clean-up switches at release, the faster bias generator and 6.4 pF
-  on ctrl. It brought every case at tt and ff_hot within the 200 us of row
-  startup_settle and ss_cold to 192 to 205 us (``signoff sim
-  signoff/azuref.toml startup --corner ss_cold``, extracted core and bias
-  generator). What is left is the 40 to 45 us closed-loop mode described
-  under Slow closed-loop mode: from a hand-over about 20 % above nominal at
-  50 to 60 us, three to four of its time constants are needed to reach 1 %.
-  Shortening it further needs more loop bandwidth, which the pg node pole
-  (near 35 kHz at ff_hot) limits, or less positive feedback through vbias,
-  which the temperature compensation sets. The row stays in signoff/pending
-  with the figures of the sign-off run.
+  on ctrl. In the sign-off run of signoff/azuref.toml (``signoff run
+  signoff/azuref.toml``, extracted core and bias generator) row
+  startup_settle reads 183.7 to 188.1 us at tt, 191.7 to 204.6 us at
+  ss_cold and 187.7 to 206.4 us at ff_hot, so four of the twelve cases miss
+  the 200 us: ss_cold with the 1 us ramp to either end and with the 1 ms
+  ramp to 1.62 V, and ff_hot with the 1 us ramp to 1.62 V. What is left is
+  the 40 to 45 us closed-loop mode described under Slow closed-loop mode.
+  The hand-over comes at 50 to 60 us, at 0.86 to 1.6 times nominal (the
+  ``loop`` bench and the crossings below), and three to four time
+  constants of that mode are needed to reach 1 %. Shortening it further
+  needs more loop bandwidth, which the pg node pole (near 35 kHz at ff_hot)
+  limits, or less positive feedback through vbias, which the temperature
+  compensation sets. The row stays in signoff/pending with the figures of
+  the sign-off run.
+
+Slow start-up runs at the default abstol.
+  With ngspice's default abstol of 1 pA, the start-up run at ff_hot with
+  the 1 ms ramp to 1.98 V took 15 minutes (``signoff run
+  signoff/azuref.toml``): 13,500 of its 20,576 steps fell between 2 and
+  15 us, while the rail was at 4 to 30 mV and every current in the circuit
+  was far below 1 pA. ctrl and the amplifier's pull-down middle node of the
+  held copy changed sign from one step to the next. The startup bench now
+  sets abstol to 1 fA, and the same run takes 46 s (a scratch copy of the
+  signoff run deck) with the settling time unchanged to 0.1 us. A larger
+  maximum step was tried first and moved the settling time by 3 to 11 us,
+  so it was not kept.
 
 Narrow long devices stop the simulator at ss.
   pfet_01v8 and nfet_01v8 with W 0.42 or 1 um and L 20 um have a negative
@@ -215,6 +233,72 @@ Ringing output current.
   With trapezoidal integration the output current rang by 6 % on the
   high-impedance output nodes while pg was steady. Every transient bench
   uses Gear integration.
+
+Crossings
+---------
+
+``make crossings`` runs the op, loop and startup benches once at the
+crossings of the specification's ranges, with the core and the bias
+generator extracted, from crossings/azuref_crossings.toml, which CI does
+not run. The figures below come from ``signoff sim
+crossings/azuref_crossings.toml op loop --corner
+ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc`` and ``signoff sim
+crossings/azuref_crossings.toml startup --corner
+ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --at ramp=1u,1m``
+(the start-up with abstol 1 fA), each on 2026-12-24. The start-up ends
+at the corner's own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - iout
+     - Supply current
+     - Phase margin at nominal
+     - Hand-over current, margin
+     - startup_settle, 1 us and 1 ms ramp
+   * - ss, 0 C, 1.98 V, high R and C
+     - 99.08 nA
+     - 2.14 uA
+     - 84.8 deg at 7.09 kHz
+     - 162 nA, 60.4 deg at 20.2 kHz
+     - 202.8 us, 191.8 us
+   * - ff, 70 C, 1.62 V, low R and C
+     - 102.32 nA
+     - 2.16 uA
+     - 62.7 deg at 11.4 kHz
+     - 86 nA, 72.5 deg at 8.0 kHz
+     - 206.4 us, 195.1 us
+   * - ff, 0 C, 1.8 V (the state of DR8)
+     - 101.41 nA
+     - 2.17 uA
+     - 81.3 deg at 8.40 kHz
+     - 154 nA, 57.8 deg at 20.3 kHz
+     - 184.9 us, 181.6 us
+   * - ss, 27 C, 1.8 V, low R and C
+     - 99.08 nA
+     - 2.11 uA
+     - 71.2 deg at 10.1 kHz
+     - 121 nA, 58.5 deg at 15.3 kHz
+     - 184.2 us, 186.2 us
+   * - ff, 27 C, 1.8 V, high R and C
+     - 101.33 nA
+     - 2.17 uA
+     - 82.9 deg at 7.43 kHz
+     - 130 nA, 72.9 deg at 12.5 kHz
+     - 196.2 us, 193.8 us
+
+Every output ended alive (99.07 to 102.28 nA), the three outputs agreed to
+the printed digits, and the op bench's last two windows agreed to the
+printed digits at every crossing. The DR8 state (ff, 0 C) starts in 182 to
+185 us with no dead interval. Two cases miss row startup_settle: ss, 0 C,
+1.98 V and ff, 70 C, 1.62 V, both with the 1 us ramp. Both are the same
+states as cases of the sign-off corners ss_cold and ff_hot (the lock's
+ss_cold takes high R and C and ff_hot low R and C), read the same figures
+there, and are listed with that row in signoff/pending. No crossing made a
+block stop working, so no new row was added. The hand-over current spans
+0.86 to 1.62 times nominal; the margin at hand-over is at least 57.8
+degrees at every crossing.
 
 Layout
 ------

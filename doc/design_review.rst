@@ -48,9 +48,10 @@ plan added the two R cases.
        the first pair's ratio, the loop factor and each output's own pfet.
      - high
      - Each bias-generator pair sets its own ratio from its own tail. The
-       large devices (MR 1,400 um2, MD2 4,200 um2, MB 2,400 um2, each mirror
-       output 218 um2) give a sigma/mean of 2.3 to 2.5 % in the ``op`` bench
-       of ``signoff run``.
+       large devices (MR 1,400 um2, MD2 2,100 um2, MB 2,400 um2, each mirror
+       output 218 um2) give a sigma/mean of 3.1 to 3.2 % in the ``op`` bench
+       of ``signoff run signoff/azuref.toml`` (2.3 to 2.5 % on the first built
+       design, whose MD2 had 30 units).
      - ``op`` bench, 30 fixed-seed samples at tt (rows mismatch_out1 to 3).
    * - DR5
      - tt, 1 us ramp to 1.98 V. The start-up pulls pg down, vb charges to
@@ -130,3 +131,10 @@ the compensation has no nulling device, and the core branches carry 200 nA
 each. A reviewer with no part in the design read the netlists and benches
 and simulated copies of the startup and loop benches at tt and ss_cold. It
 found DR8 and DR9, which are entered in the table above with their fixes.
+
+The fixes for DR8 and DR9 changed the circuit again: the amplifier gained a
+hold input that opens its tail, the start-up was redrawn around a held ctrl
+level, MD2 became 15 units at 400 nA and the compensation cap 6.4 pF. These
+changes were checked by the benches named in the table, at every corner and
+at the crossings (Design notes, Crossings). They have not had a review by
+anyone outside the design.

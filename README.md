@@ -23,7 +23,34 @@ The core is a beta multiplier whose resistor is a triode nfet_01v8 stack, MR. Tw
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from three runs on 2026-12-24: `signoff run signoff/azuref.toml` (every row of the specification on the whole reference), `signoff run signoff/azuref_core.toml` and `signoff run signoff/azuref_biasgen.toml` (one drawn block each). In the first, the core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics; signoff calls such a row "on the schematic", because three blocks have no layout. The start-up rows come from that run before the startup bench's abstol was set to 1 fA; afterwards `signoff sim signoff/azuref.toml startup --corner ff_hot` gave the same ff_hot figures to 0.01 us and 0.01 nA. Corners: tt is 27 C and 1.8 V; ss_cold is ss, 0 C, 1.62 V with high R and C; ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows take the worst of the 1 us and 1 ms ramps to 1.62 and 1.98 V.
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| iout_typical | 95 to 105 nA | 100.21 nA | | | core and bias generator extracted | met |
+| iout_trimmed | at most 5 % | 0.21 % | 0.94 % | 2.23 % | core and bias generator extracted | met |
+| temp_drift | at most 3 % | 1.08 % | 1.19 % | 0.99 % | core and bias generator extracted | met |
+| temp_drift_typical (stretch) | at most 1 % | 1.08 % | | | core and bias generator extracted | missed, gates nothing |
+| line_regulation | at most 1 % | 0.053 % | 0.024 % | 0.073 % | core and bias generator extracted | met |
+| supply_current | at most 2.5 uA | 2.14 uA | | | core and bias generator extracted | met |
+| ripple_shift | at most 2 % | 0.27 % | 0.18 % | 0.16 % | core and bias generator extracted | met |
+| supply_sensitivity (stretch) | at most 10 %/V | 85.8 %/V | 97.7 %/V | 74.0 %/V | core and bias generator extracted | missed, gates nothing |
+| startup_settle | at most 200 us | 183.7 to 188.1 us | 191.7 to 204.6 us | 187.7 to 206.4 us | core and bias generator extracted | missed, in signoff/pending |
+| startup_alive | at least 50 nA | 100.16 nA | 99.05 nA | 102.22 nA | core and bias generator extracted | met |
+| phase_margin | at least 45 deg | 78.0 deg at 8.6 kHz | 85.2 deg at 6.9 kHz | 62.9 deg at 11.5 kHz | core and bias generator extracted | met |
+| phase_margin_release (own row) | at least 45 deg | 65.9 deg at 14.0 kHz, 126 nA | 81.1 deg at 9.5 kHz, 115 nA | 55.5 deg at 14.2 kHz, 114 nA | core and bias generator extracted | met |
+| mismatch_out1 to 3 | sigma/mean at most 0.05 | 0.032, 0.031, 0.031 | | | core and bias generator extracted, 30 samples | met |
+| trim_monotonic | 1 | 1 | 1 | 1 | core and bias generator extracted | met |
+| trim_range (stretch) | no limit | 28.3 % | 28.3 % | 28.0 % | core and bias generator extracted | measured |
+| trim_step (stretch) | no limit | 4.05 % | 4.09 % | 4.38 % | core and bias generator extracted | measured |
+| core_area (stretch) | no limit | 14,439 um2 | | | layout | measured |
+| biasgen_area (stretch) | no limit | 22,427 um2 | | | layout | measured |
+| model_agreement | at most 1 % | | | | Verilog-A model | not built, in signoff/pending |
+| temp_drift_extracted, core run | at most 3 % | 1.08 % | 1.19 % | 0.99 % | core extracted, other blocks schematic | met |
+| temp_drift_extracted, bias generator run | at most 3 % | 1.08 % | 1.19 % | 0.99 % | bias generator extracted, other blocks schematic | met |
+| DRC and LVS, core and bias generator | zero errors, match | pass | | | layout | met |
+
+Faults: the swapped amplifier inputs fail iout_typical, and the dropped MR unit fails LVS, in the same runs. startup_settle is missed in four of its twelve cases after three recorded attempts (Design notes, Failures and fixes) and stays in signoff/pending with these figures. The crossings of the ranges, outside CI, are in the Design notes, section Crossings. In the sign-off run, signoff notes that one operating point of the loop bench converged only by ngspice's transient fallback: it is one of the 14 bisection steps at ss_cold that look for the held ctrl level; the final operating point there converged by gmin stepping and carries 115 nA.
 
 ## Pins
 
