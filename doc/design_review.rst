@@ -114,11 +114,13 @@ plan added the two R cases.
        falls with the square of the current, from 4.67 kHz at 95 nA to
        90 Hz at 10 nA, so a hand-over well below nominal cannot settle.
      - high
-     - The start-up holds ctrl at a level that runs the core at 1.3 to 1.45
-       times nominal at every corner, and hands over from there. The
-       bias generator's slow nodes were sped up (MD2 at twice the current in
-       half the stack, four times the current in the last pair), which also
-       made room for a 6.4 pF compensation cap.
+     - The start-up holds ctrl at a level that runs the core near or above
+       nominal, and hands over from there: 1.14 to 1.26 times nominal at tt,
+       ss_cold and ff_hot (``loop`` bench in ``signoff run``) and 0.86 to
+       1.62 times at the crossings. The bias generator's slow nodes were
+       sped up (MD2 at twice the current in half the stack, four times the
+       current in the last pair), which also made room for a 6.4 pF
+       compensation cap.
      - ``loop`` bench at every corner: pm_deg at nominal (row phase_margin)
        and pm_release_deg at the held ctrl level (row phase_margin_release).
 

@@ -23,5 +23,5 @@ xns2 out nsb ns2 vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 p
 xns2b ns2 nsb vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * compensation
-xcc out vss sky130_fd_pr__cap_mim_m3_1 w=56.6 l=56.6 $ 6.4 pF dominant pole on ctrl, 7 to 11 kHz crossover, 66 degrees at ff_hot
+xcc out vss sky130_fd_pr__cap_mim_m3_1 w=56.6 l=56.6 $ 6.4 pF dominant pole on ctrl, 6.9 to 11.5 kHz crossover, 62.9 degrees at ff_hot (loop bench)
 .ends azuref_amp

@@ -73,8 +73,8 @@ xhip holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 xhin holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold current reference
-* The stack's gate sits at two V_GS, not at vdd, so the hold current moves
-* by only 10 % over the corners and both supply ends.
+* The stack's gate sits at two V_GS, not at vdd, so its overdrive rises at
+* the slow and cold corners, where mobility is lower.
 xhc0 hg holdb hc1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ feeds the two diodes only while held
 xhc1 hc1 holdb hc2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xhc2 hc2 holdb hc3 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
@@ -91,8 +91,8 @@ xhm hsrc hm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * ctrl hold level
 * While held, the amplifier is off and ctrl sits on a diode of 1.5 times
-* the ctrl nfets' width, so the loop takes over at 1.3 to 1.45 times
-* nominal current.
+* the ctrl nfets' width, so the loop takes over at 1.14 to 1.26 times
+* nominal current at tt, ss_cold and ff_hot (loop bench, iout_release_na).
 xhd0 hsrc hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ three ctrl nfet units
 xhd1 hsrc hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xhd2 hsrc hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
