@@ -10,7 +10,7 @@ LAYOUTS := build/layout/azuref_core.gds build/layout/azuref_biasgen.gds
 
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
 
-.PHONY: sim test pytest signoff layout crossings overdrive $(BENCHES)
+.PHONY: sim test pytest signoff layout crossings overdrive model model-sweep $(BENCHES)
 
 # main job: output and supply currents at tt
 sim:
@@ -50,3 +50,12 @@ overdrive:
 crossings: layout
 	signoff sim crossings/azuref_crossings.toml op loop --corner $(CROSSINGS) --out build/crossings/steady
 	signoff sim crossings/azuref_crossings.toml startup --corner $(CROSSINGS) --at ramp=1u,1m --out build/crossings/startup
+
+# Verilog-A model fitted at one corner, for example: make model CORNER=ss_cold
+model:
+	signoff sim signoff/azuref.toml model --corner $(CORNER)
+
+# model over the whole range at every corner, from fresh fits
+model-sweep:
+	signoff sim signoff/azuref.toml model --corner tt,ss_cold,ff_hot --out build/model
+	python3 scripts/model_run.py sweep build/model/spec/model build/model/sweep

@@ -76,9 +76,11 @@ Every block is a hand-written SPICE subcircuit of kit devices. The core and the 
 
 The testbenches in benches/ are plain ngspice decks. Each feeds vdd through 10 ohm, ties the trim pins through 1 kohm and loads every output with benches/tail_load.spice. The measurement code in scripts/measure.py (box-method drift, line regulation, ripple mean shift, settling time and trim figures) runs as a post step of its bench and is tested by tests/test_measure.py.
 
+model/azuref.va is the Verilog-A model of the whole reference, compiled by OpenVAF. It has the top level's pins and gives each output's current from a nominal value, a quadratic in temperature, a line term, a gain for each trim code and a mean shift that grows with the mean square of the supply ripple, plus its own supply current. The `model` bench is a command bench, scripts/model_run.py, which at each corner runs the op, trim and ripple decks on the five blocks (core and bias generator extracted), fits the model's parameters with scripts/model_fit.py, compiles and runs the model in benches/model.spice, and compares it with transistor runs at 10, 35 and 60 C, which the fit does not use. The fit code is tested by tests/test_model_fit.py. See doc/datasheet.rst for its use.
+
 ## Use
 
-You need the chip machine image: ngspice 45, Magic 8.3, the SKY130 PDK under $PDK_ROOT (sky130A), Python 3 with numpy, scipy and pytest, GNU make, and the `signoff` command, which is the project's sign-off tool. `.ci/run` installs the Python packages and checks for the rest.
+You need the chip machine image: ngspice 45, OpenVAF, Magic 8.3, the SKY130 PDK under $PDK_ROOT (sky130A), Python 3 with numpy, scipy and pytest, GNU make, and the `signoff` command, which is the project's sign-off tool. `.ci/run` installs the Python packages and checks for the rest.
 
 | Command | What it does |
 |---|---|
@@ -88,6 +90,8 @@ You need the chip machine image: ngspice 45, Magic 8.3, the SKY130 PDK under $PD
 | `make temp CORNER=ff_hot` | runs one bench at one corner (op, trim, temp, line, ripple, psr, startup, loop) |
 | `make overdrive CORNER=tt` | runs the overdrive design bench, which has no row |
 | `make crossings` | runs op, loop and startup once at the crossings of the supply, temperature and process ranges, outside CI |
+| `make model CORNER=tt` | fits the Verilog-A model at one corner and compares it with the transistors |
+| `make model-sweep` | fits the model at the three corners, then runs it over 0 to 70 C in 1 C steps, 1.62 to 1.98 V in 10 mV steps, every trim code and 1 to 100 mVpp of ripple, outside CI |
 
 There are three configurations. signoff/azuref.toml holds every row of the specification on the whole reference, with the core and the bias generator simulated from their extracted layouts (capacitance only) and the other blocks from their schematics. signoff/azuref_core.toml and signoff/azuref_biasgen.toml each hold one drawn block, its DRC and LVS, and the drift row on that block extracted. The planted faults are listed as `[[fault]]` entries: swapped amplifier inputs (signoff/azuref.toml) and a dropped MR unit in the core layout (signoff/azuref_core.toml).
 
