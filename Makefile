@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := op trim temp line ripple psr startup loop
+BENCHES := op trim temp line ripple psr startup loop noise
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -10,7 +10,7 @@ LAYOUTS := build/layout/azuref_core.gds build/layout/azuref_biasgen.gds
 
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
 
-.PHONY: sim test pytest signoff layout crossings overdrive model model-sweep $(BENCHES)
+.PHONY: sim test pytest signoff layout crossings overdrive model model-sweep plots $(BENCHES)
 
 # main job: output and supply currents at tt
 sim:
@@ -59,3 +59,7 @@ model:
 model-sweep:
 	signoff sim signoff/azuref.toml model --corner tt,ss_cold,ff_hot --out build/model
 	python3 scripts/model_run.py sweep build/model/spec/model build/model/sweep
+
+# datasheet plots from the last sign-off run, for example: make plots RUN="CI run of commit 1234abc"
+plots:
+	python3 doc/plots.py --run "$(RUN)"

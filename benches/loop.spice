@@ -67,6 +67,11 @@ let pm_deg = 180 + phase_ugf
 echo "ugf_hz = $&ugf_hz"
 echo "pm_deg = $&pm_deg"
 
+* write the loop gain for the plots
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat gain_db phase
+
 * ctrl level while the start-up holds it, which ctrl keeps on release
 alter vforce dc = $&vsupply
 op
