@@ -234,6 +234,19 @@ Ringing output current.
   high-impedance output nodes while pg was steady. Every transient bench
   uses Gear integration.
 
+Model ripple filter read the onset as ripple.
+  The first model averaged the supply and the square of its deviation over
+  10 us each. In the rippled window of the ripple bench (20 to 100 us after
+  the ripple starts) the supply average was still rising, so the model
+  read more ripple power than the pin carried and its shift came out
+  0.271 % where its parameter card asked for 0.25 % (a scratch deck at tt
+  with a hand-set card). Both filters are now 2 us, which settles within
+  the 20 us before the window and still averages 10 MHz ripple. In the
+  sign-off run of commit ea6b77c the model's ripple shift lies within
+  0.01 % of the transistors' at every corner.
+  A side effect is that ripple below about 100 kHz counts partly as a supply
+  change, which the datasheet states.
+
 Crossings
 ---------
 

@@ -1,0 +1,359 @@
+azuref datasheet
+================
+
+azuref is a 100 nA current reference for SKY130 with no resistor. You use it
+to bias the chopper instrumentation amplifier of a wearable biopotential chip
+and its neighbours. It runs from 1.62 to 1.98 V and 0 to 70 C on a rail that
+it shares with switching microcontroller logic, and it sources three equal
+currents, each into an nfet tail-mirror input.
+
+A subthreshold pair, MA and MB with K_B/K_A = 4, puts eta*V_T*ln 4 (about
+45 mV) across MR, a triode nfet_01v8 stack that takes the place of the
+resistor of a beta multiplier. A resistorless bias generator drives the gate
+of MR with V_TH of MR's own unit device plus an overdrive that rises slower
+than T. The rising overdrive cancels the falling product of mobility and V_T,
+so the current stays within about 1 % over 0 to 70 C. A five-transistor
+amplifier forces equal drain voltages on MA and MB, a start-up circuit removes
+the zero-current state, and a cascoded pfet mirror with a 3-bit trim gives the
+outputs.
+
+Block diagram and pins
+----------------------
+
+::
+
+                                              trim[2:0]
+                                                  |
+    +---------+  ctrl     +-----------+   pg   +--v-------+
+    | startup +---------->|   core    +------->|  mirror  +--> iout1, iout2, iout3
+    |         |<----------+ MA MB MR  |        +----------+
+    |         |  pg, va,  |           |   pg   +----------+
+    |         |  vbias    |           +------->| biasgen  |
+    +----+----+           |           |<-------+ MD1 MD2  |
+         | hold           +-+---+--^--+ vbias  | 3 pairs  |
+         |                va|  vb|  |ctrl      +----------+
+         |                +-v---v--+-+
+         +--------------->| amp (5T) |
+                          +----------+
+
+=================  =========  ===========================================================
+Pin                Direction  Description
+=================  =========  ===========================================================
+vdd                supply     1.62 to 1.98 V, may be shared with logic
+vss                ground
+trim0, trim1,      input      static CMOS trim code, binary, trim2 is the most
+trim2                         significant bit, code 4 (100b) is nominal
+iout1, iout2,      output     100 nA sourced into an nfet tail-mirror input
+iout3
+=================  =========  ===========================================================
+
+Operating conditions
+--------------------
+
+=============================  ===================================================
+Condition                      Range
+=============================  ===================================================
+Supply at the vdd pin          1.62 to 1.98 V, source impedance up to 10 ohm
+Temperature                    0 to 70 C
+Output voltage                 0.3 V to vdd - 0.5 V
+Output load                    nfet diode input of a tail mirror, one per output
+Trim inputs                    static, at vss or vdd, driven through up to 1 kohm
+Supply ripple                  50 mVpp square at 10 MHz on the pin is characterised
+=============================  ===================================================
+
+Electrical characteristics
+--------------------------
+
+Every figure in this table comes from run A, the sign-off runs that
+``.ci/run`` made on a fresh clone of commit ea6b77c with an empty HOME on
+2026-12-24: ``signoff run signoff/azuref.toml`` for every row down to
+biasgen_area, and ``signoff run signoff/azuref_core.toml`` and ``signoff
+run signoff/azuref_biasgen.toml`` for the last one. In the column "From",
+"extracted" means that the core and the bias generator are their extracted
+layouts (capacitance only) while the amplifier, the start-up and the mirror
+are their schematics, and "model" means the Verilog-A model fitted at the
+same corner. The corners are tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V,
+high R and C) and ff_hot (ff, 70 C, 1.98 V, low R and C). Each output
+drives its tail load, the trim code is 4, and a row at one corner only is
+set at tt by the specification.
+
+========================  ===============  =============  ========  =========  =========
+Row                       Limit            tt             ss_cold   ff_hot     From
+========================  ===============  =============  ========  =========  =========
+iout_typical              95 to 105 nA     100.21 nA                           extracted
+iout_trimmed              at most 5 %      0.21 %         0.94 %    2.23 %     extracted
+temp_drift                at most 3 %      1.08 %         1.19 %    0.99 %     extracted
+temp_drift_typical (1)    at most 1 %      1.08 %                              extracted
+line_regulation           at most 1 %      0.053 %        0.024 %   0.073 %    extracted
+supply_current            at most 2.5 uA   2.14 uA                             extracted
+ripple_shift              at most 2 %      0.27 %         0.18 %    0.16 %     extracted
+supply_sensitivity (1)    at most 10 %/V   85.8 %/V       97.7 %/V  74.0 %/V   extracted
+startup_settle (2)        at most 200 us   183.7 to       191.7 to  187.7 to   extracted
+                                           188.1 us       204.6 us  206.4 us
+startup_alive             at least 50 nA   100.16 nA      99.05 nA  102.22 nA  extracted
+phase_margin              at least 45 deg  78.0 deg       85.2 deg  62.9 deg   extracted
+phase_margin_release (3)  at least 45 deg  65.9 deg       81.1 deg  55.5 deg   extracted
+mismatch_out1 to 3 (4)    at most 0.05     0.032, 0.031,                       extracted
+                                           0.031
+trim_monotonic            1                1              1         1          extracted
+trim_range (1)            none             28.3 %         28.3 %    28.0 %     extracted
+trim_step (1)             none             4.05 %         4.09 %    4.38 %     extracted
+output_noise (1) (3)      none             30.6 pA        33.2 pA   27.1 pA    extracted
+model_agreement           at most 1 %      0.030 %        0.029 %   0.031 %    model
+model_drift (3)           at most 3 %      1.06 %         1.17 %    0.96 %     model
+core_area (1)             none             14,439 um2                          layout
+biasgen_area (1)          none             22,427 um2                          layout
+temp_drift_extracted (5)  at most 3 %      1.08 %         1.19 %    0.99 %     extracted
+========================  ===============  =============  ========  =========  =========
+
+(1) A stretch row, printed and gating nothing. temp_drift_typical and
+supply_sensitivity miss their limits.
+
+(2) Missed in four of its twelve cases (ramps of 1 us and 1 ms to 1.62 and
+1.98 V) after three recorded attempts, and listed in signoff/pending. The
+worst case is ff_hot with the 1 us ramp to 1.62 V.
+
+(3) A row of the project's own configuration, not of the specification.
+phase_margin_release is the loop at the level where the start-up hands
+over, output_noise is the rms current noise of iout1 over 0.5 to 100 Hz from
+.noise, and model_drift is the box-method drift of the fitted model over
+0 to 70 C in 1 C steps.
+
+(4) sigma/mean of 30 fixed-seed mismatch samples at tt.
+
+(5) The drift row of each drawn block's own configuration, with that block
+extracted and the other four blocks as schematics. Both configurations give
+the same figures.
+
+DRC and LVS of the core and the bias generator pass in run A. Each planted
+fault is caught there: swapped amplifier inputs fail iout_typical
+(118.1 nA), MD2 fed from five pg units instead of twenty fails model_drift
+(4.61 to 5.19 % over the corners), and an MR unit dropped from the core
+layout fails LVS.
+
+Typical curves
+--------------
+
+The plots below are drawn by doc/plots.py (``make plots``) from what run A
+wrote under build/signoff/azuref/spec, and each one names that run. They
+show iout1, because the three outputs agree to the printed digits at the
+nominal sample. The layout pictures are drawn by doc/layout_png.py from the
+GDS files that ``make layout`` writes.
+
+.. figure:: plots/temp.png
+
+   Output current against temperature at the three corners, from the temp
+   bench (15 points, solid) and from the model fitted at each corner
+   (1 C steps, dashed).
+
+.. figure:: plots/line.png
+
+   Output current against the supply pin at the three corners, from the
+   line bench.
+
+.. figure:: plots/startup_1u.png
+
+   Start-up at tt with the 1 us ramp to 1.62 and 1.98 V, from the startup
+   bench. The dashed traces are its second copy, whose ctrl is held low
+   until the rail reaches 1.62 V.
+
+.. figure:: plots/startup_1m.png
+
+   Start-up at tt with the 1 ms ramp.
+
+.. figure:: plots/loop.png
+
+   Loop gain and phase of the amplifier loop at the nominal operating point,
+   from the loop bench.
+
+.. figure:: plots/trim.png
+
+   Trim transfer at the three corners, from the trim bench.
+
+.. figure:: plots/mismatch.png
+
+   Output currents of the 30 mismatch samples at tt, from the op bench.
+
+.. figure:: plots/noise.png
+
+   Output current noise density of iout1 into its tail load, from the noise
+   bench.
+
+.. figure:: azuref_core_layout.png
+
+   azuref_core, 14,439 um2 (its bounding box in run A).
+
+.. figure:: azuref_biasgen_layout.png
+
+   azuref_biasgen, 22,427 um2 (its bounding box in run A).
+
+Output current noise
+--------------------
+
+azuref is not clocked, so ngspice's .noise gives its output noise directly.
+The noise bench (benches/noise.spice) runs .noise on the whole reference at
+its working operating point, which the deck checks, and reads the current
+into the tail load of iout1 through a noiseless current-controlled source.
+These .noise figures are from run A:
+
+=======================================  ============  ============  ============
+Figure                                   tt            ss_cold       ff_hot
+=======================================  ============  ============  ============
+rms noise, 0.5 to 100 Hz                 30.6 pA       33.2 pA       27.1 pA
+relative to the output current           306 ppm       335 ppm       265 ppm
+density at 1 Hz                          11.1 pA/rtHz  12.1 pA/rtHz  9.8 pA/rtHz
+density at 100 Hz                        1.88 pA/rtHz  2.02 pA/rtHz  1.70 pA/rtHz
+=======================================  ============  ============  ============
+
+Flicker noise of the core and the bias generator sets the band figure. At
+1 Hz the density is about 60 times the shot noise of 100 nA
+(0.18 pA/rtHz). Above 100 kHz the density levels out near 0.12 to
+0.13 pA/rtHz. The small peak near 20 kHz comes from the amplifier loop, and
+it is highest at ff_hot, where the loop's phase margin is lowest.
+
+Verilog-A model
+---------------
+
+model/azuref.va is a Verilog-A model of the whole reference for system
+simulations. It has the same pins as the transistor top level and sources
+into the same loads. Compile it with OpenVAF and load it in ngspice::
+
+    openvaf model/azuref.va -o azuref.osdi
+
+    .model azuref_fit azuref inom=... (one card a corner, see below)
+    n1 vdd vss trim0 trim1 trim2 iout1 iout2 iout3 azuref_fit
+    .control
+    pre_osdi azuref.osdi
+    .endc
+
+Each output carries::
+
+    I = inom * g(code) * (1 + tc1*dT + tc2*dT^2) * (1 + kline*(V - vnom)) * (1 + r)
+
+where dT is the temperature less tnom, V is the supply at the pins and
+g(code) is the gain of the code on the trim pins relative to code 4. The
+ripple term r grows with P, the mean square of the supply's deviation from
+its own 2 us average, in mV^2 and averaged over 2 us. For small ripple
+r = kripple * P, and it is bounded to +-0.2 by a tanh, because a supply ramp
+faster than the filter reads as a large ripple. The model draws its own
+supply current iddq * (1 + iddq_tc*dT) * (1 + iddq_line*(V - vnom)) besides
+the three outputs. Each output and the supply current fall to zero through a
+tanh with a 0.1 V knee as their headroom goes.
+
+The ``model`` bench fits the parameters at each corner from transistor runs
+of the five blocks, with the core and the bias generator extracted: the op
+bench at 0, 20, 45 and 70 C for inom, tc1, tc2 and the supply current, the op
+bench at both supply ends at the corner's temperature for kline and
+iddq_line, the trim bench for the eight gains and the ripple bench (50 mVpp
+at 10 MHz) for kripple. It then runs the model and compares it with op
+bench runs at 10, 35 and 60 C, which the fit does not use. The fitted card
+of each corner is written by every sign-off run to
+build/signoff/azuref/spec/model/CORNER/azuref_fit.model.
+
+The cards of run A hold these values:
+
+==========  ==========  ==========  ==========  ==========================================
+Parameter   tt          ss_cold     ff_hot      Meaning
+==========  ==========  ==========  ==========  ==========================================
+tnom        27          27          27          reference temperature (C)
+vnom        1.8         1.62        1.98        reference supply, the corner's (V)
+inom        100.22      99.10       101.32      output current at tnom, vnom, code 4 (nA)
+tc1         86.9        109.5       67.7        linear temperature term (ppm/K)
+tc2         3.388       3.287       3.454       curvature (ppm/K^2)
+kline       -0.144      0.048       -0.187      line sensitivity (%/V)
+gain0       0.8384      0.8385      0.8383      gain of code 0 relative to code 4
+gain1       0.8789      0.8794      0.8773      code 1
+gain2       0.9192      0.9197      0.9171      code 2
+gain3       0.9596      0.9605      0.9562      code 3
+gain5       1.0405      1.0408      1.0390      code 5
+gain6       1.0807      1.0811      1.0788      code 6
+gain7       1.1212      1.1220      1.1179      code 7
+kripple     -4.31       -2.88       -2.62       mean shift per ripple power (ppm/mV^2)
+iddq        1.842       1.800       1.888       own supply current at tnom, vnom (uA)
+iddq_tc     43.2        82.0        1.8         its temperature term (ppm/K)
+iddq_line   6.00        6.48        5.40        its line sensitivity (%/V)
+==========  ==========  ==========  ==========  ==========================================
+
+gain4 is 1 by definition. A negative kripple means that ripple lowers the
+mean current. The card itself carries each value to ten digits and in SI
+units (A, 1/K, 1/K^2, 1/V, 1/mV^2). At the temperatures that the fit does not use, the
+model lies within 0.030 % (tt), 0.029 % (ss_cold) and 0.031 % (ff_hot) of
+the transistors, which is row model_agreement. At the fit's own four
+temperatures it lies within 0.03 %. Across 0 to 70 C the model's drift is
+1.06, 1.17 and 0.96 %, against 1.08, 1.19 and 0.99 % from the temp bench
+on the transistors. The quadratic leaves a residual of up to 0.03 % of the
+current, which is the size of that difference.
+
+Records too long for CI come from the model. ``make model-sweep`` fits the
+model at the three corners (the ``model`` bench through ``signoff sim``),
+then runs each corner's model over 0 to 70 C in 1 C steps and 1.62 to
+1.98 V in 10 mV steps at all eight codes, and under 1 to 100 mVpp of 10 MHz
+square ripple at the corner's own temperature and supply. Run B is
+``make model-sweep`` on commit ea6b77c on 2026-12-24 (4 min 22 s), and its
+fits equal those of run A to six digits:
+
+===============================================  ========  ========  ========
+Model figure (run B)                             tt        ss_cold   ff_hot
+===============================================  ========  ========  ========
+drift over 0 to 70 C, worst code and supply      1.06 %    1.17 %    0.96 %
+line over 1.62 to 1.98 V, worst code and temp    0.052 %   0.017 %   0.067 %
+trim range, code 0 to 7, every temp and supply   28.28 %   28.34 %   27.96 %
+mean shift, 5 mVpp ripple                        0.003 %   0.002 %   0.002 %
+mean shift, 10 mVpp ripple                       0.011 %   0.007 %   0.007 %
+mean shift, 20 mVpp ripple                       0.044 %   0.028 %   0.028 %
+mean shift, 50 mVpp ripple                       0.27 %    0.18 %    0.17 %
+mean shift, 100 mVpp ripple                      1.07 %    0.71 %    0.66 %
+===============================================  ========  ========  ========
+
+At 1 and 2 mVpp the sweep gives shifts below 0.001 %. The drift, line and trim figures are the same
+at every code and supply because the model's terms are separate (see the
+note below), so the sweep shows only that no code or supply moves them.
+The shift at 100 mVpp is twice the amplitude at which the ripple term was
+fitted and has not been checked on the transistors.
+
+Note the limits of the model. The trim gains and the line term are taken at
+the corner's temperature and supply only, so the model has exactly the same
+drift at every code and supply. The ripple term is fitted at one amplitude
+and grows as its square, so its values at other amplitudes are an
+extrapolation. Ripple slower than about 100 kHz is partly taken as a change
+of supply. The model has no start-up, noise or mismatch, and its headroom
+knee is not fitted to the mirror.
+
+Application notes
+-----------------
+
+Loading
+~~~~~~~
+
+Connect each output to the diode input of an nfet tail mirror, kept between
+0.3 V and vdd - 0.5 V. The figures in this datasheet are for a load of two
+nfet_01v8 devices of W = 2 um and L = 4 um (the diode and one mirror output)
+and 50 fF of wire. No other load was simulated.
+
+Trim procedure
+~~~~~~~~~~~~~~
+
+The trim pins are static CMOS inputs. Code 4 (trim2 high) is the nominal
+code, and each step changes all three outputs together by about 4 %, from
+about -16 % at code 0 to +12 % at code 7. To trim a part, measure one output
+at code 4 and choose the code whose gain in the table of model parameters
+brings it nearest 100 nA. The trim bench picks the code that is best for all
+three outputs together, and the iout_trimmed row is the error that is left.
+The trim bench averages each code over the last 100 us of a 300 us dwell,
+so allow 300 us after a code change before you measure.
+
+Power-up and decoupling
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference starts on its own from a supply ramp of 1 us to 1 ms. Allow
+250 us after vdd reaches 1.62 V before you rely on the outputs: the
+startup_settle row misses its 200 us limit by up to 6.4 us in four of its
+twelve cases. The reference draws about 2.1 uA in all, outputs included.
+Every bench feeds it through 10 ohm with no decoupling capacitor, and every
+row above is measured that way. Supply ripple moves the mean output current.
+The ripple_shift row is the shift for 50 mVpp of square ripple at 10 MHz
+through 10 ohm, and the model takes the shift to grow as the square of the
+amplitude. Keep ripple at the vdd pin below 50 mVpp, or place a local
+capacitor on vdd where the logic on the rail switches harder. The small-signal
+sensitivity at 1 MHz (supply_sensitivity) is 74 to 98 %/V, so a 1 mV ripple
+at 1 MHz moves the output current by about 0.1 % peak.

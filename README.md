@@ -21,9 +21,11 @@ The core is a beta multiplier whose resistor is a triode nfet_01v8 stack, MR. Tw
   Every block sits between vdd and vss.
 ```
 
+doc/datasheet.rst is the user guide: pins, operating conditions, every figure at each corner, the typical curves, the output noise, the Verilog-A model and application notes.
+
 ## Results
 
-The figures below come from the three sign-off runs that `.ci/run` made through `make test` on a fresh clone with an empty HOME on 2026-12-24: `signoff run signoff/azuref.toml` (every row of the specification on the whole reference), `signoff run signoff/azuref_core.toml` and `signoff run signoff/azuref_biasgen.toml` (one drawn block each). In the first, the core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics; signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V; ss_cold is ss, 0 C, 1.62 V with high R and C; ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows take the worst of the 1 us and 1 ms ramps to 1.62 and 1.98 V.
+The figures below come from the three sign-off runs that `.ci/run` made through `make test` on a fresh clone of commit ea6b77c with an empty HOME on 2026-12-24: `signoff run signoff/azuref.toml` (every row of the specification on the whole reference), `signoff run signoff/azuref_core.toml` and `signoff run signoff/azuref_biasgen.toml` (one drawn block each). In the first, the core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics; signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V; ss_cold is ss, 0 C, 1.62 V with high R and C; ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows take the worst of the 1 us and 1 ms ramps to 1.62 and 1.98 V.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -45,12 +47,14 @@ The figures below come from the three sign-off runs that `.ci/run` made through 
 | trim_step (stretch) | no limit | 4.05 % | 4.09 % | 4.38 % | core and bias generator extracted | measured |
 | core_area (stretch) | no limit | 14,439 um2 | | | layout | measured |
 | biasgen_area (stretch) | no limit | 22,427 um2 | | | layout | measured |
-| model_agreement | at most 1 % | | | | Verilog-A model | not built, in signoff/pending |
+| output_noise (own row, stretch) | no limit | 30.6 pA | 33.2 pA | 27.1 pA | core and bias generator extracted | measured, rms over 0.5 to 100 Hz from .noise |
+| model_agreement | at most 1 % | 0.030 % | 0.029 % | 0.031 % | Verilog-A model against extracted | met |
+| model_drift (own row) | at most 3 % | 1.06 % | 1.17 % | 0.96 % | Verilog-A model | met |
 | temp_drift_extracted, core run | at most 3 % | 1.08 % | 1.19 % | 0.99 % | core extracted, other blocks schematic | met |
 | temp_drift_extracted, bias generator run | at most 3 % | 1.08 % | 1.19 % | 0.99 % | bias generator extracted, other blocks schematic | met |
 | DRC and LVS, core and bias generator | zero errors, match | pass | | | layout | met |
 
-Faults: the swapped amplifier inputs fail iout_typical, and the dropped MR unit fails LVS, in the same runs. startup_settle is missed in four of its twelve cases after three recorded attempts (Design notes, Failures and fixes) and stays in signoff/pending with these figures. The crossings of the ranges, outside CI, are in the Design notes, section Crossings. In the sign-off run, signoff notes that one operating point of the loop bench converged only by ngspice's transient fallback: it is one of the 14 bisection steps at ss_cold that look for the held ctrl level; the final operating point there converged by gmin stepping and carries 115 nA.
+Faults: the swapped amplifier inputs fail iout_typical (118.1 nA), MD2 fed from five pg units instead of twenty fails model_drift (4.61 to 5.19 %), and the dropped MR unit fails LVS, in the same runs. startup_settle is missed in four of its twelve cases after three recorded attempts (Design notes, Failures and fixes) and stays in signoff/pending with these figures. The crossings of the ranges, outside CI, are in the Design notes, section Crossings. In the sign-off run, signoff notes that one operating point of the loop bench converged only by ngspice's transient fallback: it is one of the 14 bisection steps at ss_cold that look for the held ctrl level; the final operating point there converged by gmin stepping and carries 115 nA.
 
 ## Pins
 
@@ -87,16 +91,17 @@ You need the chip machine image: ngspice 45, OpenVAF, Magic 8.3, the SKY130 PDK 
 | `make sim` | runs the op bench at tt and prints the three output currents and the supply current |
 | `make layout` | draws the core and the bias generator into build/layout |
 | `make test` | runs pytest, draws the layouts, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `make temp CORNER=ff_hot` | runs one bench at one corner (op, trim, temp, line, ripple, psr, startup, loop) |
+| `make temp CORNER=ff_hot` | runs one bench at one corner (op, trim, temp, line, ripple, psr, startup, loop, noise) |
 | `make overdrive CORNER=tt` | runs the overdrive design bench, which has no row |
 | `make crossings` | runs op, loop and startup once at the crossings of the supply, temperature and process ranges, outside CI |
 | `make model CORNER=tt` | fits the Verilog-A model at one corner and compares it with the transistors |
 | `make model-sweep` | fits the model at the three corners, then runs it over 0 to 70 C in 1 C steps, 1.62 to 1.98 V in 10 mV steps, every trim code and 1 to 100 mVpp of ripple, outside CI |
+| `make plots RUN="..."` | draws the datasheet plots in doc/plots from the last sign-off run, naming that run on each; needs matplotlib, which CI does not install |
 
-There are three configurations. signoff/azuref.toml holds every row of the specification on the whole reference, with the core and the bias generator simulated from their extracted layouts (capacitance only) and the other blocks from their schematics. signoff/azuref_core.toml and signoff/azuref_biasgen.toml each hold one drawn block, its DRC and LVS, and the drift row on that block extracted. The planted faults are listed as `[[fault]]` entries: swapped amplifier inputs (signoff/azuref.toml) and a dropped MR unit in the core layout (signoff/azuref_core.toml).
+There are three configurations. signoff/azuref.toml holds every row of the specification on the whole reference, with the core and the bias generator simulated from their extracted layouts (capacitance only) and the other blocks from their schematics. signoff/azuref_core.toml and signoff/azuref_biasgen.toml each hold one drawn block, its DRC and LVS, and the drift row on that block extracted. The planted faults are listed as `[[fault]]` entries: swapped amplifier inputs and MD2 fed from five pg units in its schematic and layout alike (signoff/azuref.toml), and a dropped MR unit in the core layout (signoff/azuref_core.toml).
 
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its best figure and reason.
 
 Nothing in azuref is clocked and it contains no synthesised logic, so the logic items of the sign-off (Icarus reset test, the OpenROAD flow and a logic fault) do not apply.
 
-`.ci/run` on a fresh clone with an empty HOME took 12 min 46 s of wall time on 2026-12-24 on an 8-core machine, of which `make test` took 764 s; the longest part is the spec check of signoff/azuref.toml (304 s).
+`.ci/run` on a fresh clone of ea6b77c with an empty HOME took 18 min 31 s of wall time on 2026-12-24 on an 8-core machine, of which `make test` took 1,110 s. The longest parts are the spec check of signoff/azuref.toml (532 s) and its faults check (212 s), which reruns the model bench at three corners under the MD2 fault.
