@@ -21,7 +21,6 @@ MODEL_SOURCE = ROOT / "model" / "azuref.va"
 
 # Model reference point and range
 TNOM = 27.0
-TEMP_RANGE = (0.0, 70.0)
 SUPPLY_RANGE = (1.62, 1.98)
 FIT_TEMPS = (0.0, 20.0, 45.0, 70.0)
 CHECK_TEMPS = (10.0, 35.0, 60.0)
