@@ -21,12 +21,13 @@ plan added the two R cases.
        voff (-0.105 V, no temperature coefficient) and ute = -1.81 leave a
        current drift near 20 %.
      - high
-     - MD2 is a stack of 30 MR units in strong inversion at 200 nA, so voff
+     - MD2 is a stack of 15 MR units in strong inversion at 400 nA, so voff
        leaves V_BIAS and V_OV holds a large part that rises slower than T.
        Three subthreshold pairs add the PTAT rest. The zero-TC point was
        placed by a sweep of MR and MD2 lengths and the pair count.
-     - ``overdrive`` design bench at tt, ss_cold and ff_hot, and the ``temp``
-       bench at every corner (row temp_drift).
+     - ``overdrive`` design bench at tt, ss_cold and ff_hot, the ``temp``
+       bench at every corner (row temp_drift), and the ``model`` bench under
+       the planted MD2 feed fault (row model_drift).
    * - DR2
      - ss_cold, 1.62 V. The pfet_01v8 threshold is near 1.1 V, so a pg diode
        in moderate inversion leaves no room for an nfet cascode.
@@ -58,10 +59,11 @@ plan added the two R cases.
        vdd, and the amplifier latches ctrl at its off rail.
      - high
      - ctrl is now the gate of the nfet that sets the pg diode current, so
-       its conducting end is high. While armed, the start-up pulls pg down
-       and drives ctrl high. It releases on the sense copy of branch B,
-       which needs vb and vbias up. The amplifier has balanced pull-downs so
-       that it drives ctrl low when vb leaves its input range.
+       its conducting end is high. While armed, the start-up switches the
+       amplifier off, holds ctrl at a set level and pulls pg down. It
+       releases on the sense copy of branch A (DR8), which needs vbias up.
+       The amplifier has balanced pull-downs so that it drives ctrl low when
+       vb leaves its input range.
      - ``startup`` bench, free start and a start with ctrl held at 0 V until
        the rail reaches 1.62 V (rows startup_settle and startup_alive).
    * - DR6
@@ -69,7 +71,7 @@ plan added the two R cases.
        right-half-plane zero and about 30 degrees of margin.
      - high
      - MA and MB are both diode-connected, so va and vb are low-impedance
-       and ctrl is the only high-impedance node. A 12.8 pF cap_mim_m3_1 on
+       and ctrl is the only high-impedance node. A 6.4 pF cap_mim_m3_1 on
        ctrl is the dominant pole, below the MR stack and pg poles near
        30 kHz. No nulling device is used.
      - ``loop`` bench at every corner (row phase_margin).
