@@ -51,6 +51,15 @@ def save(figure, folder, name, run):
     progress(f"wrote {path}, {path.stat().st_size / 1000:.0f} kB")
 
 
+# iout1 of one bench at each corner
+
+def plot_corners(axes, spec, bench, column, min_rows, markersize):
+    for corner in CORNERS:
+        table = load(spec / bench / corner / f"{bench}.dat", (column, "i1"), min_rows)
+        axes.plot(table[column], table["i1"] * 1e9, "o-", markersize=markersize, color=COLORS[corner],
+                  label=corner)
+
+
 # Temperature
 
 def overlay_model(axes, folder):
@@ -61,9 +70,7 @@ def overlay_model(axes, folder):
 
 def plot_temp(spec, out, run):
     figure, axes = new_figure()
-    for corner in CORNERS:
-        table = load(spec / "temp" / corner / "temp.dat", ("temp", "i1"), 3)
-        axes.plot(table["temp"], table["i1"] * 1e9, "o-", markersize=3, color=COLORS[corner], label=corner)
+    plot_corners(axes, spec, "temp", "temp", 3, 3)
 
     overlay_model(axes, spec / "model")
 
@@ -78,9 +85,7 @@ def plot_temp(spec, out, run):
 
 def plot_line(spec, out, run):
     figure, axes = new_figure()
-    for corner in CORNERS:
-        table = load(spec / "line" / corner / "line.dat", ("vdd", "i1"), 3)
-        axes.plot(table["vdd"], table["i1"] * 1e9, "o-", markersize=3, color=COLORS[corner], label=corner)
+    plot_corners(axes, spec, "line", "vdd", 3, 3)
     axes.set(title="Output current against supply, trim code 4", xlabel="vdd (V)", ylabel="iout1 (nA)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
@@ -130,9 +135,7 @@ def plot_loop(spec, out, run):
 
 def plot_trim(spec, out, run):
     figure, axes = new_figure()
-    for corner in CORNERS:
-        table = load(spec / "trim" / corner / "trim.dat", ("code", "i1"), 8)
-        axes.plot(table["code"], table["i1"] * 1e9, "o-", markersize=4, color=COLORS[corner], label=corner)
+    plot_corners(axes, spec, "trim", "code", 8, 4)
     axes.axhline(100, color="0.5", linewidth=0.8)
     axes.set(title="Trim transfer", xlabel="Trim code", ylabel="iout1 (nA)", xticks=range(8))
     axes.grid(alpha=0.3)

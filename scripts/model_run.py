@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import (MeasureError, OUTPUTS, TRIM_CODES, box_drift_pct, line_pct, read_table,
-                     shift_pct, trim_figures)
+from measure import (MeasureError, NOMINAL_CODE, OUTPUTS, TRIM_CODES, box_drift_pct, line_pct,
+                     read_table, shift_pct, trim_figures)
 from model_fit import FitError, fit_line, fit_ripple, fit_supply_current, fit_temperature, fit_trim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -267,13 +267,6 @@ def run_bench(args):
     compile_model(folder)
     model_temp, model_line, model_trim, model_ripple = model_runs(folder, header, corner_temp, corner_vdd)
 
-    # Transistor points for the plots
-    with open(folder / "transistor_temp.dat", "w") as table:
-        table.write("temp i1 i2 i3 used_by_fit\n")
-        for temp in sorted(set(FIT_TEMPS + CHECK_TEMPS)):
-            currents = points[(temp, corner_vdd)][0]
-            table.write(f"{temp:g} {currents[0]:.10e} {currents[1]:.10e} {currents[2]:.10e} {int(temp in FIT_TEMPS)}\n")
-
     # Agreement and the model's own figures
     figures = [
         ("temp_error_pct", compare(points, model_temp, corner_vdd, CHECK_TEMPS)),
@@ -321,7 +314,9 @@ def sweep_corner(folder, header, vnom):
              for outputs in grids.values() for grid in outputs for row in range(len(supplies))]
     line = [line_pct(supplies, grid[:, column], vnom)
             for outputs in grids.values() for grid in outputs for column in range(len(temps))]
-    ranges = np.concatenate([((grids[7][k] - grids[0][k]) / grids[4][k]).ravel() * 100 for k in range(3)])
+    lowest, highest = grids[TRIM_CODES[0]], grids[TRIM_CODES[-1]]
+    ranges = np.concatenate([((high - low) / nominal).ravel() * 100
+                             for low, high, nominal in zip(lowest, highest, grids[NOMINAL_CODE])])
 
     # Ripple, one model run per amplitude
     shifts = {}
