@@ -125,6 +125,8 @@ plan added the two R cases.
        compensation cap.
      - ``loop`` bench at every corner: pm_deg at nominal (row phase_margin)
        and pm_release_deg at the held ctrl level (row phase_margin_release).
+       The plan's loop case at a tenth of the current is not run, because
+       the loop now takes over near nominal.
 
 Review of the built design
 --------------------------
