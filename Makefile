@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := op trim temp line ripple psr startup loop noise
+BENCHES := op trim temp line ripple psr startup disturb loop noise
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -10,10 +10,10 @@ LAYOUTS := build/layout/azuref_core.gds build/layout/azuref_biasgen.gds
 
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
 
-.PHONY: sim test pytest signoff layout crossings overdrive model model-sweep plots $(BENCHES)
+.PHONY: sim test pytest signoff layout crossings startup-mismatch overdrive model model-sweep plots $(BENCHES)
 
 # main job: output and supply currents at tt
-sim:
+sim: layout
 	signoff sim signoff/azuref.toml op --corner tt
 
 # measurement tests, layouts, then the whole sign-off on every configuration
@@ -39,7 +39,7 @@ signoff:
 	exit $$status
 
 # one bench at one corner, for example: make temp CORNER=ff_hot
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim signoff/azuref.toml $@ --corner $(CORNER)
 
 # design bench for the overdrive and its slope
@@ -50,6 +50,10 @@ overdrive:
 crossings: layout
 	signoff sim crossings/azuref_crossings.toml op loop --corner $(CROSSINGS) --out build/crossings/steady
 	signoff sim crossings/azuref_crossings.toml startup --corner $(CROSSINGS) --at ramp=1u,1m --out build/crossings/startup
+
+# start-up with 10 mismatch samples at the skewed corners, outside CI
+startup-mismatch: layout
+	signoff sim signoff/azuref.toml startup --corner ss_cold,ff_hot --samples 10 --at ramp=1u --out build/startup_mismatch
 
 # Verilog-A model fitted at one corner, for example: make model CORNER=ss_cold
 model:

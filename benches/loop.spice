@@ -8,12 +8,12 @@ rsup vsrc vdd 10
 * blocks wired as in the top level, loop opened at the amplifier output
 xcore vdd 0 pg ctrl vbias va vb azuref_core
 xbias vdd 0 pg vbias azuref_biasgen
-xamp vdd 0 vasense vb ampout pg hold azuref_amp
-xstart vdd 0 pg ctrl vbias va hold azuref_startup
+xamp vdd 0 vasense vb ampout pg azuref_amp
+xstart vdd 0 pg ctrl vbias va hold boost azuref_startup
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 vdd 1k
-xmirror vdd 0 pg trim0 trim1 trim2 out1 load2 load3 azuref_mirror
+xmirror vdd 0 pg trim0 trim1 trim2 out1 load2 load3 boost azuref_mirror
 vmeas1 out1 load1 0
 xload1 load1 0 azuref_tail_load
 xload2 load2 0 azuref_tail_load
@@ -40,7 +40,7 @@ xpasscopy ampout 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.
 * Start the operating point near the conducting state, because a dead
 * core is also a solution and .op can land on it.
 .csparam vsupply={vdd}
-.nodeset v(pg)=0.9 v(ctrl)=0.49 v(va)=0.45 v(vb)=0.45 v(vbias)=1.04 v(hold)=0
+.nodeset v(pg)={vdd-0.9} v(ctrl)=0.49 v(va)=0.45 v(vb)=0.45 v(vbias)=1.04 v(hold)=0 v(boost)=0
 
 .control
 * search state, kept in the const plot across analyses
@@ -112,5 +112,38 @@ meas ac phase_release find phase when gain_db=0
 let pm_release_deg = 180 + phase_release
 echo "ugf_release_hz = $&ugf_release_hz"
 echo "pm_release_deg = $&pm_release_deg"
+
+* bisect the input offset that puts the output at 80 nA, below the lowest
+* current after the hand-over in every start-up run
+let const.low[0] = -0.06
+let const.high[0] = 0.34
+let const.step[0] = 0
+while const.step < 14
+  let const.mid[0] = (const.low + const.high)/2
+  alter voffset dc = $&const.mid
+  op
+  if i(vmeas1) < 80e-9
+    let const.low[0] = const.mid
+  else
+    let const.high[0] = const.mid
+  end
+  let const.step[0] = const.step + 1
+end
+let const.offset[0] = (const.low + const.high)/2
+alter voffset dc = $&const.offset
+op
+let iout_low_na = i(vmeas1)*1e9
+echo "iout_low_na = $&iout_low_na"
+
+* loop gain at the lowest current after the hand-over
+ac dec 20 10 10meg
+let gain = -v(ampout)/v(ctrl)
+let gain_db = db(gain)
+let phase = 180/pi*cph(gain)
+meas ac ugf_low_hz when gain_db=0
+meas ac phase_low find phase when gain_db=0
+let pm_low_deg = 180 + phase_low
+echo "ugf_low_hz = $&ugf_low_hz"
+echo "pm_low_deg = $&pm_low_deg"
 .endc
 .end

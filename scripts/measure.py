@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -210,26 +211,176 @@ def rail_crossing(t, vdd, v_start=1.62):
     return float(t[low] + min(max(fraction, 0.0), 1.0) * (t[high] - t[low]))
 
 
+def band_entry(t, y, start, stop, level, tol=0.01):
+    t, y = check_transient(t, y, "output")
+    if not start < stop:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+
+    # Clip to the window edges
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+
+    band = tol * abs(level)
+    outside = np.abs(values - level) > band
+    if outside[-1]:
+        raise MeasureError(f"output {values[-1]:g} is still outside {tol * 100:g}% of {level:g} at {stop:g} s")
+    if not outside.any():
+        return float(start)
+
+    # Interpolate the band entry after the last excursion
+    last = int(np.flatnonzero(outside)[-1])
+    edge = level + band if values[last] > level else level - band
+    fraction = (edge - values[last]) / (values[last + 1] - values[last])
+    return float(times[last] + fraction * (times[last + 1] - times[last]))
+
+
 def settle_time(t, vdd, y, v_start=1.62, tol=0.01, tail=0.02):
     t, y = check_transient(t, y, "output")
     start = rail_crossing(t, vdd, v_start)
     final = final_value(t, y, tail)
     if final <= 0:
         raise MeasureError(f"final output {final:g} is not positive")
-
-    band = tol * final
-    outside = np.abs(y - final) > band
-    if outside[-1]:
-        raise MeasureError(f"output {y[-1]:g} is still outside {tol * 100:g}% of {final:g} at the last sample")
-    if not outside.any():
-        return 0.0
-
-    # Interpolate the band entry after the last excursion
-    last = int(np.flatnonzero(outside)[-1])
-    edge = final + band if y[last] > final else final - band
-    fraction = (edge - y[last]) / (y[last + 1] - y[last])
-    entry = t[last] + fraction * (t[last + 1] - t[last])
+    entry = band_entry(t, y, t[0], t[-1], final, tol)
     return float(max(0.0, entry - start))
+
+
+def below_spans(t, outputs, level):
+    t = np.asarray(t, dtype=float)
+    first = t[:-1]
+    second = t[1:]
+
+    # Intersect, segment by segment, the fractions where each output is below
+    low = np.zeros(first.size)
+    high = np.ones(first.size)
+    for y in outputs:
+        y = np.asarray(y, dtype=float)
+        start_below = y[:-1] < level
+        end_below = y[1:] < level
+        with np.errstate(divide="ignore", invalid="ignore"):
+            crossing = (level - y[:-1]) / (y[1:] - y[:-1])
+        low = np.maximum(low, np.where(start_below, 0.0, np.where(end_below, crossing, 1.0)))
+        high = np.minimum(high, np.where(end_below, 1.0, np.where(start_below, crossing, 0.0)))
+
+    # Weight both ends so that a whole segment ends exactly on its samples
+    keep = low <= high
+    starts = first[keep] * (1 - low[keep]) + second[keep] * low[keep]
+    ends = first[keep] * (1 - high[keep]) + second[keep] * high[keep]
+    return starts, ends
+
+
+def dead_time(t, vdd, outputs, v_start=1.62, floor=10e-9):
+    t, vdd = check_transient(t, vdd, "vdd")
+    for y in outputs:
+        check_transient(t, y, "output")
+    if not outputs:
+        raise MeasureError("no outputs")
+    start = rail_crossing(t, vdd, v_start)
+
+    # Join touching spans after the rail crossing
+    longest = 0.0
+    run_start = run_end = None
+    for span_start, span_end in zip(*below_spans(t, outputs, floor)):
+        if span_end < start:
+            continue
+        span_start = max(span_start, start)
+        if run_end is not None and span_start <= run_end:
+            run_end = max(run_end, span_end)
+        else:
+            run_start, run_end = span_start, span_end
+        longest = max(longest, run_end - run_start)
+    return float(longest)
+
+
+def peak_value(t, outputs):
+    if not outputs:
+        raise MeasureError("no outputs")
+    return float(max(np.max(check_transient(t, y, "output")[1]) for y in outputs))
+
+
+# Supply disturbances
+
+@dataclass
+class Event:
+    kind: str
+    start: float
+    end: float
+
+    def __str__(self):
+        return f"{self.kind} at {self.start * 1e6:g} us"
+
+
+def check_flat(t, vdd, start, stop, what, limit=1e-3):
+    selected = vdd[(t >= start) & (t <= stop)]
+    edges = np.interp([start, stop], t, vdd)
+    swing = float(np.ptp(np.concatenate((selected, edges))))
+    if swing > limit:
+        raise MeasureError(f"vdd moves {swing:g} V {what}, so the event times do not match the run")
+
+
+def order_events(t, events, window):
+    events = sorted(events, key=lambda event: event.start)
+    if not events:
+        raise MeasureError("no events")
+    for event in events:
+        if not event.start < event.end:
+            raise MeasureError(f"{event} ends at {event.end:g} s, before it starts")
+    if events[0].start - window < t[0]:
+        raise MeasureError(f"{events[0]} leaves no {window * 1e6:g} us before it to settle")
+    for event, following in zip(events, events[1:] + [None]):
+        stop = following.start if following else t[-1]
+        if stop - window < event.end:
+            raise MeasureError(f"{event} leaves less than {window * 1e6:g} us to settle before {stop:g} s")
+    return events
+
+
+def recovery_times(t, vdd, outputs, events, window=20e-6, tol=0.01, alive=0.05):
+    t, vdd = check_transient(t, vdd, "vdd")
+    outputs = [check_transient(t, y, "output")[1] for y in outputs]
+    if not outputs:
+        raise MeasureError("no outputs")
+    events = order_events(t, events, window)
+
+    # Take each output's level before the first event
+    first = events[0]
+    check_flat(t, vdd, first.start - window, first.start, f"in the {window * 1e6:g} us before {first}")
+    references = [window_mean(t, y, first.start - window, first.start) for y in outputs]
+    for number, reference in enumerate(references, start=1):
+        if reference <= 0:
+            raise MeasureError(f"output {number} is {reference:g} before {first}, not positive")
+
+    times = []
+    for index, event in enumerate(events):
+        stop = events[index + 1].start if index + 1 < len(events) else t[-1]
+        check_flat(t, vdd, event.end, stop, f"between the end of {event} and {stop:g} s")
+
+        # An output that settles away from its old level has not recovered,
+        # even if it sits still, because a dead core is steady too.
+        entries = []
+        for number, (y, reference) in enumerate(zip(outputs, references), start=1):
+            settled = window_mean(t, y, stop - window, stop)
+            if abs(settled - reference) > alive * reference:
+                raise MeasureError(f"output {number} settles at {settled:g} after {event}, "
+                                   f"not within {alive * 100:g}% of {reference:g} before the first event")
+            try:
+                entries.append(band_entry(t, y, event.end, stop, settled, tol))
+            except MeasureError as error:
+                raise MeasureError(f"output {number} after {event}: {error}") from None
+        times.append(max(entries) - event.end)
+    return events, times
+
+
+def rearmed(t, vdd, hold, start, stop):
+    t, vdd = check_transient(t, vdd, "vdd")
+    t, hold = check_transient(t, hold, "hold")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run {t[0]:g} to {t[-1]:g} s")
+
+    # Include the window edges, so that a pulse straddling one is seen
+    inside = (t >= start) & (t <= stop)
+    rail = np.concatenate((np.interp([start, stop], t, vdd), vdd[inside]))
+    level = np.concatenate((np.interp([start, stop], t, hold), hold[inside]))
+    return int(np.any(level > 0.5 * rail))
 
 
 # Trim
@@ -318,15 +469,57 @@ def run_ripple(args, folder):
 def run_startup(args, folder):
     settles = []
     finals = []
+    deads = []
+    peaks = []
     for name in args.files:
         table = load(folder, name, ("time", "vdd") + OUTPUTS, 5)
+        t = table["time"]
+        outputs = [table[output] for output in OUTPUTS]
         for output in OUTPUTS:
             try:
-                settles.append(settle_time(table["time"], table["vdd"], table[output]))
-                finals.append(final_value(table["time"], table[output]))
+                settles.append(settle_time(t, table["vdd"], table[output]))
+                finals.append(final_value(t, table[output]))
             except MeasureError as error:
                 raise MeasureError(f"{name} {output}: {error}") from None
-    return [("settle_us", max(settles) * 1e6), ("iout_end_na", min(finals) * 1e9)]
+        try:
+            deads.append(dead_time(t, table["vdd"], outputs))
+            peaks.append(peak_value(t, outputs))
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+        progress(f"{name}: longest dead span {deads[-1] * 1e6:.4g} us, peak {peaks[-1] * 1e9:.4g} nA")
+    return [
+        ("settle_us", max(settles) * 1e6),
+        ("iout_end_na", min(finals) * 1e9),
+        ("dead_us", max(deads) * 1e6),
+        ("peak_na", max(peaks) * 1e9),
+    ]
+
+
+def run_disturb(args, folder):
+    table = load(folder, "disturb.dat", ("time", "vdd") + OUTPUTS + ("hold",), 5)
+    t = table["time"]
+    vdd = table["vdd"]
+
+    # Collect the events in time order
+    events = [Event("dip", *times) for times in args.dip]
+    events += [Event("level change", *times) for times in args.level]
+    events.append(Event("step", *args.step))
+    events, times = recovery_times(t, vdd, [table[output] for output in OUTPUTS], events)
+    for event, time in zip(events, times):
+        progress(f"{event}: recovered {time * 1e6:.4g} us after the rail is back")
+
+    # Watch hold from each dip to the next event, and from the step to the end
+    rearm_dip = 0
+    rearm_step = 0
+    for index, event in enumerate(events):
+        stop = events[index + 1].start if index + 1 < len(events) else t[-1]
+        if event.kind == "dip":
+            rearm_dip = max(rearm_dip, rearmed(t, vdd, table["hold"], event.start, stop))
+        elif event.kind == "step":
+            rearm_step = rearmed(t, vdd, table["hold"], event.start, t[-1])
+
+    lines = [("recover_us", time * 1e6) for time in times]
+    return lines + [("rearm_dip", rearm_dip), ("rearm_step", rearm_step)]
 
 
 def run_trim(args, folder):
@@ -351,9 +544,15 @@ def build_parser():
     ripple.add_argument("--ripple", nargs=2, type=float, required=True, metavar=("T2", "T3"))
     ripple.set_defaults(handler=run_ripple)
 
-    startup = commands.add_parser("startup", help="settling time and end current of start-up runs")
+    startup = commands.add_parser("startup", help="settling, end current, dead span and peak of start-up runs")
     startup.add_argument("--files", nargs="+", required=True, metavar="FILE")
     startup.set_defaults(handler=run_startup)
+
+    disturb = commands.add_parser("disturb", help="recovery and re-arming after the supply events in disturb.dat")
+    disturb.add_argument("--dip", nargs=2, type=float, action="append", required=True, metavar=("START", "END"))
+    disturb.add_argument("--level", nargs=2, type=float, action="append", default=[], metavar=("START", "END"))
+    disturb.add_argument("--step", nargs=2, type=float, required=True, metavar=("START", "END"))
+    disturb.set_defaults(handler=run_disturb)
 
     commands.add_parser("trim", help="trim code figures from trim.dat").set_defaults(handler=run_trim)
     return parser

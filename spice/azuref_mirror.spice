@@ -1,6 +1,6 @@
 * azuref output mirror
 
-.subckt azuref_mirror vdd vss pg trim0 trim1 trim2 iout1 iout2 iout3
+.subckt azuref_mirror vdd vss pg trim0 trim1 trim2 iout1 iout2 iout3 boost
 
 * trim inverters, shared by the three outputs
 xinvp0 trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, long for low leakage
@@ -14,13 +14,19 @@ xinvn2 trimb2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.12
 * The narrow four-high diode runs about 0.25 V above the VSG of the wide
 * cascodes, so every pg leg keeps that much VSD while the outputs still
 * reach vdd - 0.5 V at ss and 0 C.
-xbiasmirror nbias pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pg density, one 16 nA unit
-xbiasdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, weak inversion at 16 nA
-xbiassink cascode_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with the diode
-xgatediode1 gate_stack1 cascode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long for a high VSG at 16 nA
-xgatediode2 gate_stack2 cascode_gate gate_stack1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgatediode3 gate_stack3 cascode_gate gate_stack2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgatediode4 cascode_gate cascode_gate gate_stack3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbiasmirror0 nbias pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pg density, two 16 nA units, so the cascode gate settles within a few us of pg
+xbiasmirror1 nbias pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbiasdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, weak inversion at 32 nA
+* cascode gate pulled low while the start-up boosts
+* The long device limits the pull to about 0.1 uA, so a 1 us supply ramp
+* still lifts the gate and no displacement current reaches the outputs.
+xcaslimit cascode_gate vdd caspull vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcasoff caspull boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbiassink cascode_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with the diode
+xgatediode1 gate_stack1 cascode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=7.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ narrow and long for a high VSG at 32 nA
+xgatediode2 gate_stack2 cascode_gate gate_stack1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=7.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgatediode3 gate_stack3 cascode_gate gate_stack2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=7.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgatediode4 cascode_gate cascode_gate gate_stack3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=7.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * output 1
 * Stacks of L=5 units carry more than 1/n of a unit in the kit model, so
@@ -81,4 +87,24 @@ xbit0_3_5 leg0_3 pg stack0_3_4 vdd sky130_fd_pr__pfet_01v8 w=7.36 l=5 ad=2.134 a
 xswitch0_3 sum3 trimb0 leg0_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcascode3 iout3 cascode_gate sum3 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, low VSG in weak inversion
 
+* estimated wire loads
+* Every port and every net that reaches all three outputs is loaded with
+* half the perimeter of the planned 1,500 um2 square of minimum-width metal1
+* (38.7 um a side, 77.5 um of wire). Metal1 over substrate is 0.0848 fF/um
+* at 0.14 um width, from the nominal values in the kit's Magic extraction
+* rules (25.78 aF/um2 area plus 40.57 aF/um fringe on each edge). Remove
+* these once the block is drawn, because its extracted netlist then carries
+* the real wiring.
+cwire_pg pg vss 6.6f
+cwire_trim0 trim0 vss 6.6f
+cwire_trim1 trim1 vss 6.6f
+cwire_trim2 trim2 vss 6.6f
+cwire_iout1 iout1 vss 6.6f
+cwire_iout2 iout2 vss 6.6f
+cwire_iout3 iout3 vss 6.6f
+cwire_trimb0 trimb0 vss 6.6f
+cwire_trimb1 trimb1 vss 6.6f
+cwire_trimb2 trimb2 vss 6.6f
+cwire_cascode_gate cascode_gate vss 6.6f
+cwire_boost boost vss 6.6f
 .ends azuref_mirror

@@ -1,8 +1,8 @@
 * azuref start-up
-.subckt azuref_startup vdd vss pg ctrl vbias va hold
+.subckt azuref_startup vdd vss pg ctrl vbias va hold boost
 
 * arming leak on sense
-xpu0 sense vss pu1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ forty long units, 12 to 27 nA, arms a dead core and sets the release floor
+xpu0 sense vss pu1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ forty long units, 12 to 27 nA, arm a dead core and set the re-arm floor
 xpu1 pu1 vss pu2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xpu2 pu2 vss pu3 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xpu3 pu3 vss pu4 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
@@ -49,10 +49,9 @@ xpg0 sense pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps
 xpg1 sense pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpg2 sense pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* release sense, copy of branch A over MR-like devices
+* alive sense, copy of branch A over MR-like devices
 * The copy outruns the pull-up only while its MR-like devices drop less
-* than about eta*V_T, so the start-up stays armed while vbias lags the
-* current.
+* than about eta*V_T, so sense stays high while vbias lags the current.
 xcopy0 sense va rs0 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ six MA fingers, gate on va, which stays low while MR is off
 xcopy1 sense va rs0 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcopy2 sense va rs0 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -64,22 +63,52 @@ xmrs1 rs1 vbias rs2 vss sky130_fd_pr__nfet_01v8 w=1.75 l=5 ad=0.51 as=0.51 pd=4.
 xmrs2 rs2 vbias rs3 vss sky130_fd_pr__nfet_01v8 w=1.75 l=5 ad=0.51 as=0.51 pd=4.08 ps=4.08
 xmrs3 rs3 vbias vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=5 ad=0.51 as=0.51 pd=4.08 ps=4.08
 
-* armed level, buffered for the hold loads
+* armed level
 xinp armb sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinn armb sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbufp hold armb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbufn hold armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarp armed armb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xarn armed armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ctrl below its held level
+* A ctrl held low from outside stops the boost timer, so the charge phase
+* starts over once ctrl is free instead of ending into a dead core.
+xclp clo hm vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ a few percent of the hold current
+xcln clo ctrl vss vss sky130_fd_pr__nfet_01v8 w=7 l=10 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wide bin like the ctrl nfets, trips about 0.1 V below the held level
+
+* boost timer, paced by the core current
+* A pg unit charges the timer, so the boost lasts as long as the bias
+* generator's 40 nA nodes need to charge at the held current.
+xt1c t1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pg unit
+xt1r t1 armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt1l t1 clo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xct1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.7 pF, about 15 us at 1.2 times nominal
+xb1p b1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb1n b1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb2p boostb b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb2n boostb b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb3p boost boostb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3n boost boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* relax timer before the amplifier takes over
+xt2c t2s pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pg unit
+xt2s t2 boost t2s vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xt2r t2 boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xct2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.4 pF, about 10 us for vbias and v0 to relax to the held current
+xh1p h1 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh1n h1 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh2p h2 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh2n h2 h1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh3p hold h2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh3n hold h2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhip holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhin holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold current reference
 * The stack's gate sits at two V_GS, not at vdd, so its overdrive rises at
 * the slow and cold corners, where mobility is lower.
-xhc0 hg holdb hc1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ feeds the two diodes only while held
+xhc0 hg holdb hc1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ three long units, up within 3 us of arming
 xhc1 hc1 holdb hc2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xhc2 hc2 holdb hc3 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xhc3 hc3 holdb hc4 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xhc4 hc4 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xhc2 hc2 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xhg0 hg hg hg1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xhg1 hg1 hg1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xhn0 hm hg hn1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ four long units, slower and colder corners give more overdrive
@@ -90,25 +119,65 @@ xhmd hm hm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xhm hsrc hm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ctrl hold level
-* While held, the amplifier is off and ctrl sits on a diode of 1.5 times
-* the ctrl nfets' width, so the loop takes over at 1.14 to 1.26 times
-* nominal current at tt, ss_cold and ff_hot (loop bench, iout_release_na).
-xhd0 hsrc hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ three ctrl nfet units
+* ctrl sits on a diode of twice the ctrl nfets' width, so the core runs
+* at about nominal current while held and the amplifier meets a core that
+* is already close to its final state.
+xhd0 hsrc hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four ctrl nfet units
 xhd1 hsrc hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xhd2 hsrc hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xhd3 hsrc hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xhpass ctrl hold hsrc vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
-* pg boost while held
-* Gated by hsrc rather than ctrl, so it stays off while ctrl is held low
-* from outside and stops with the hold.
-xboost0 pg hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ six ctrl nfet units, four times the held current charges the bias generator
-xboost1 pg hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xboost2 pg hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xboost3 pg hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xboost4 pg hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xboost5 pg hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pg target while boosting
+xhqp hq hm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhq hq hq vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one ctrl nfet unit at the hold current
+xpx x x vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pg unit, x is pg at the boost current
+xnx x hq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sets the boost near 1.2 times nominal at tt and 1.62 V
+
+* pg pull-down toward the target
+* The pair pulls pg down with the whole tail while pg is above x and fades
+* as pg passes it. The wide right side keeps the pull at the target small.
+xn1 pg pg bs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 vdd x bs vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 24 times xn1
+xbt bs hg bt vss sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=2.78 ps=2.78 $ 1.5 to 3 uA, pg down within 6 us
+xbtsw bt boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vbias precharge follower
+* The follower lifts vbias to about 0.85 V, below its working level at
+* every corner, so it stops sourcing before the bias generator takes over.
+xpv vp hm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpvsw vg boostb vp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns vg vg vr vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the follower
+xnr0 vr vr vr1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr1 vr1 vr vr2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr2 vr2 vr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnf vdd vg vbias vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvgoff vg boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * release clean-up
 xhgoff hg holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the diodes alone discharge hg too slowly
-xhsoff hsrc holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a slowly fading boost drags the loop for 200 us
+xhsoff hsrc holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* estimated wire loads
+* Every port and every net that spans the block is loaded with half the
+* perimeter of the planned square of minimum-width metal1. The square holds
+* the three MIM caps (0.92 pF, 924 um2) and about 1,700 um2 of devices
+* (51 um a side, 102 um of wire). Metal1 over substrate is 0.0848 fF/um at
+* 0.14 um width, from the nominal values in the kit's Magic extraction
+* rules (25.78 aF/um2 area plus 40.57 aF/um fringe on each edge). Remove
+* these once the block is drawn, because its extracted netlist then carries
+* the real wiring.
+cwire_pg pg vss 8.7f
+cwire_ctrl ctrl vss 8.7f
+cwire_vbias vbias vss 8.7f
+cwire_va va vss 8.7f
+cwire_hold hold vss 8.7f
+cwire_boost boost vss 8.7f
+cwire_sense sense vss 8.7f
+cwire_armed armed vss 8.7f
+cwire_boostb boostb vss 8.7f
+cwire_holdb holdb vss 8.7f
+cwire_hg hg vss 8.7f
+cwire_hm hm vss 8.7f
+cwire_hsrc hsrc vss 8.7f
 .ends azuref_startup

@@ -144,6 +144,165 @@ def test_rail_that_never_ramps_fails():
         measure.settle_time(t, np.full_like(t, 1.8), np.full_like(t, 100 * NA))
 
 
+# Start-up dead span and peak
+
+def pwl(knots, t):
+    times, values = zip(*knots)
+    return np.interp(t, np.array(times) * US, np.array(values))
+
+
+def dead_grid(knots, end=100.0):
+    # Put every knot on the grid, plus uneven points between them
+    times = [time for output in knots for time, _ in output] + [0.0, 10.0, end]
+    extra = np.random.default_rng(3).uniform(0, end, 400)
+    t = np.unique(np.concatenate((np.array(times), extra))) * US
+    vdd = np.minimum(1.8, 1.8 * t / (10 * US))
+    return t, vdd, [pwl(output, t) * NA for output in knots]
+
+
+def dying_output(spans, end=100.0, fall=2.0, level=100.0):
+    # Fall from level to 0 over fall us at each span's start, and rise back at its end
+    knots = [(0.0, level)]
+    for start, stop in spans:
+        knots += [(start, level), (start + fall, 0.0), (stop, 0.0), (stop + fall, level)]
+    return knots + [(end, level)]
+
+
+def test_dead_span_needs_every_output_below_at_once():
+    # i1 is below 10 nA from 21.8 to 40.2 us, i2 from 22.8 to 39.2 us
+    t, vdd, outputs = dead_grid([dying_output([(20, 40)]), dying_output([(21, 39)]), dying_output([(20.5, 39.5)])])
+    assert measure.dead_time(t, vdd, outputs) == pytest.approx(39.2 * US - 22.8 * US, rel=1e-9)
+
+
+def test_dead_span_is_zero_while_one_output_lives():
+    t, vdd, outputs = dead_grid([dying_output([(20, 40)]), dying_output([(20, 40)]), dying_output([])])
+    assert measure.dead_time(t, vdd, outputs) == 0.0
+
+
+@pytest.mark.parametrize("spans", [[(20, 25), (50, 70)], [(20, 40), (60, 65)]])
+def test_dead_span_takes_the_longest(spans):
+    # Each span is below 10 nA from 1.8 us after its start to 0.2 us after its end
+    t, vdd, outputs = dead_grid([dying_output(spans)] * 3)
+    assert measure.dead_time(t, vdd, outputs) == pytest.approx(18.4 * US, rel=1e-9)
+
+
+def test_dead_span_starts_at_rail_crossing():
+    # Dead from 0 to 30.1 us, and the rail reaches 1.62 V at 9 us
+    knots = [(0.0, 0.0), (30.0, 0.0), (31.0, 100.0), (100.0, 100.0)]
+    t, vdd, outputs = dead_grid([knots] * 3)
+    assert measure.dead_time(t, vdd, outputs) == pytest.approx(21.1 * US, rel=1e-9)
+
+
+def test_dead_span_open_at_end_counts_to_end():
+    knots = [(0.0, 100.0), (70.0, 100.0), (80.0, 0.0), (100.0, 0.0)]
+    t, vdd, outputs = dead_grid([knots] * 3)
+    assert measure.dead_time(t, vdd, outputs) == pytest.approx(100 * US - 79 * US, rel=1e-9)
+
+
+def test_dead_span_in_held_case_file():
+    table = measure.read_table(CASES / "startup_held.dat", ("time", "vdd", "i1", "i2", "i3"))
+    outputs = [table[name] for name in ("i1", "i2", "i3")]
+
+    # Every output passes 10 nA by 13.3 us, before the rail reaches 1.62 V at 20 us
+    assert measure.dead_time(table["time"], table["vdd"], outputs) == 0.0
+
+
+def test_peak_finds_one_sample_spike():
+    t = np.linspace(0, 100 * US, 1001)
+    flat = np.full_like(t, 100 * NA)
+    spike = flat.copy()
+    spike[537] = 150 * NA
+    assert measure.peak_value(t, [flat, spike, flat]) == pytest.approx(150 * NA, rel=1e-12)
+
+
+# Supply disturbances
+
+def disturbed_output(recover_us, settled=100.0, low=50.0, end=300.0):
+    # Drop at the dip, 100 to 107 us, then rise linearly and settle at 200 us
+    return [(0.0, 100.0), (100.0, 100.0), (107.0, low), (107.0 + recover_us, settled),
+            (200.0, settled), (201.0, 1.1 * settled), (241.0, settled), (end, settled)]
+
+
+def disturb_grid(outputs, hold=((0.0, 0.0), (300.0, 0.0)), end=300.0):
+    rail = [(0.0, 1.8), (100.0, 1.8), (101.0, 1.2), (106.0, 1.2), (107.0, 1.8),
+            (200.0, 1.8), (201.0, 1.98), (end, 1.98)]
+    times = [time for knots in list(outputs) + [rail, hold] for time, _ in knots]
+    extra = np.random.default_rng(5).uniform(0, end, 600)
+    t = np.unique(np.concatenate((np.array(times), extra))) * US
+    return t, pwl(rail, t), [pwl(knots, t) * NA for knots in outputs], pwl(hold, t)
+
+
+DISTURB_EVENTS = [measure.Event("dip", 100 * US, 107 * US), measure.Event("step", 200 * US, 201 * US)]
+
+
+def test_recovery_counts_from_rail_back_at_level():
+    # The dip's slowest output enters 99 to 101 nA at 107 + 30 * 49 / 50 us
+    t, vdd, outputs, _ = disturb_grid([disturbed_output(10), disturbed_output(30), disturbed_output(20)])
+    events, times = measure.recovery_times(t, vdd, outputs, list(reversed(DISTURB_EVENTS)))
+    assert [event.kind for event in events] == ["dip", "step"]
+    assert times[0] == pytest.approx(30 * 49 / 50 * US, rel=1e-9)
+
+    # The step overshoots by 10% and falls back within 40 us
+    assert times[1] == pytest.approx(40 * 9 / 10 * US, rel=1e-9)
+
+
+def test_recovery_band_follows_new_settled_level():
+    # Settled at 101 nA, so the band is 99.99 to 102.01 nA
+    knots = disturbed_output(20, settled=101.0)
+    t, vdd, outputs, _ = disturb_grid([knots, disturbed_output(5), disturbed_output(5)])
+    _, times = measure.recovery_times(t, vdd, outputs, DISTURB_EVENTS)
+    assert times[0] == pytest.approx(20 * (99.99 - 50) / 51 * US, rel=1e-9)
+
+
+def test_recovery_is_zero_when_nothing_moves():
+    t, vdd, outputs, _ = disturb_grid([[(0.0, 100.0), (300.0, 100.0)]] * 3)
+    assert measure.recovery_times(t, vdd, outputs, DISTURB_EVENTS)[1] == [0.0, 0.0]
+
+
+def test_dead_output_after_dip_fails():
+    dead = [(0.0, 100.0), (100.0, 100.0), (107.0, 0.0), (300.0, 0.0)]
+    t, vdd, outputs, _ = disturb_grid([disturbed_output(10), dead, disturbed_output(10)])
+    with pytest.raises(MeasureError, match="output 2 settles at"):
+        measure.recovery_times(t, vdd, outputs, DISTURB_EVENTS)
+
+
+def test_ringing_output_fails():
+    t, vdd, outputs, _ = disturb_grid([disturbed_output(10)] * 3)
+    outputs[0] = outputs[0] * (1 + 0.05 * np.sin(2 * np.pi * t / (7 * US)))
+    with pytest.raises(MeasureError, match="still outside"):
+        measure.recovery_times(t, vdd, outputs, DISTURB_EVENTS)
+
+
+def test_event_times_off_the_rail_fail():
+    t, vdd, outputs, _ = disturb_grid([disturbed_output(10)] * 3)
+    early = [measure.Event("dip", 100 * US, 104 * US), DISTURB_EVENTS[1]]
+    with pytest.raises(MeasureError, match="do not match"):
+        measure.recovery_times(t, vdd, outputs, early)
+
+
+def test_events_without_time_to_settle_fail():
+    t, vdd, outputs, _ = disturb_grid([disturbed_output(10)] * 3)
+    crowded = [DISTURB_EVENTS[0], measure.Event("step", 120 * US, 121 * US)]
+    with pytest.raises(MeasureError, match="less than 20 us"):
+        measure.recovery_times(t, vdd, outputs, crowded)
+
+
+@pytest.mark.parametrize("pulse_us, level, expected", [
+    (150.0, 1.7, 0),
+    (199.0, 1.7, 0),
+    (200.5, 1.7, 1),
+    (260.0, 1.7, 1),
+    (260.0, 0.97, 0),
+    (260.0, 1.01, 1),
+    (299.8, 1.7, 1),
+])
+def test_rearm_watches_step_to_end(pulse_us, level, expected):
+    # Half the rail is 0.9 V before the step and 0.99 V after it
+    hold = [(0.0, 0.0), (pulse_us - 0.2, 0.0), (pulse_us, level), (pulse_us + 0.2, 0.0), (300.0, 0.0)]
+    t, vdd, _, hold = disturb_grid([], hold=hold)
+    assert measure.rearmed(t, vdd, hold, 200 * US, t[-1]) == expected
+
+
 # Trim
 
 CODES = np.arange(8)
@@ -244,11 +403,20 @@ def test_ngspice_sweep_scale_name_is_accepted(tmp_path):
 
 # Command line
 
-def run_command(tmp_path, *arguments, vdd="1.62", remove=None):
+def run_command(tmp_path, *arguments, vdd="1.62", remove=None, change=None):
     folder = tmp_path / "run"
     shutil.copytree(CASES, folder)
     if remove:
         (folder / remove).unlink()
+
+    # Replace text in a copied case file
+    if change:
+        name, old, new = change
+        text = (folder / name).read_text()
+        assert old in text
+        (folder / name).write_text(text.replace(old, new, 1))
+
+    # Run the command and collect its figures
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
     result = subprocess.run([sys.executable, "scripts/measure.py", *arguments], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
@@ -292,6 +460,10 @@ def test_command_startup_takes_worst_over_files(tmp_path):
     assert figures["settle_us"] == pytest.approx([20 + 20 * 9 / 9.5], rel=1e-5)
     assert figures["iout_end_na"] == pytest.approx([97.0], rel=1e-6)
 
+    # Neither file has a dead span after the rail crossing, and free i3 peaks at 101 nA
+    assert figures["dead_us"] == [0.0]
+    assert figures["peak_na"] == pytest.approx([101.0], rel=1e-6)
+
 
 def test_command_startup_single_file(tmp_path):
     result, figures = run_command(tmp_path, "startup", "--files", "startup_free.dat")
@@ -300,6 +472,93 @@ def test_command_startup_single_file(tmp_path):
     # Free i3 enters its band at 20 + 30 * 1.99 / 3 us, the rail reaches 1.62 V at 1.8 us
     assert figures["settle_us"] == pytest.approx([20 + 30 * 1.99 / 3 - 1.8], rel=1e-5)
     assert figures["iout_end_na"] == pytest.approx([99.0], rel=1e-6)
+
+
+def test_command_startup_dead_span(tmp_path):
+    row = "  1.00000000e-04  1.62000000e+00  1.00000000e-07  9.80000000e-08  9.70000000e-08\n"
+    result, figures = run_command(tmp_path, "startup", "--files", "startup_free.dat", "startup_held.dat",
+                                  change=("startup_held.dat", row, "  1.00000000e-04  1.62000000e+00  0 0 0\n"))
+    assert result.returncode == 0, result.stderr
+
+    # Held i1 falls from 99.5 nA at 60 us to 0 at 100 us and rises to 100 nA at
+    # 150 us, so it is the last below 10 nA and the first above
+    assert figures["dead_us"] == pytest.approx([105 - (60 + 40 * 89.5 / 99.5)], rel=1e-6)
+    assert figures["peak_na"] == pytest.approx([101.0], rel=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("startup_held.dat", "  4.00000000e-05  1.62000000e+00", "  4.00000000e-05  1.62.00000e+00"), "not a number"),
+    (("startup_held.dat", "  9.70000000e-08\n  1.50000000e-04", "\n  1.50000000e-04"), "entries where the header"),
+    (("startup_free.dat", " i3\n", " i4\n"), "column i3 is missing"),
+])
+def test_command_startup_with_bad_file_fails(tmp_path, change, message):
+    result, figures = run_command(tmp_path, "startup", "--files", "startup_free.dat", "startup_held.dat",
+                                  change=change)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert figures == {}
+
+
+DISTURB = ("disturb", "--dip", "100e-6", "107e-6", "--step", "200e-6", "201e-6", "--level", "300e-6", "301e-6")
+
+
+def test_command_disturb(tmp_path):
+    result, figures = run_command(tmp_path, *DISTURB)
+    assert result.returncode == 0, result.stderr
+
+    # i2 overshoots to 110 nA and enters 1% of 100.5 nA at 107 + 20 * 8.495 / 9.5 us,
+    # the step's i1 falls from 120 to 102.01 nA in 40 * 17.99 / 19 us, and the
+    # last move's i1 rises from 95 to 99.495 nA in 9 * 4.495 / 5.5 us
+    expected = [20 * 8.495 / 9.5, 40 * 17.99 / 19, 9 * 4.495 / 5.5]
+    assert figures["recover_us"] == pytest.approx(expected, rel=1e-6)
+
+    # hold reaches 1 V during the 1.2 V dip, and only the power-up arms it otherwise
+    assert figures["rearm_dip"] == [1.0]
+    assert figures["rearm_step"] == [0.0]
+
+
+@pytest.mark.parametrize("row, following, expected", [
+    ("  1.99500000e-04  1.80000000e+00  1.00000000e-07  1.00500000e-07  1.00000000e-07  1.50000000e+00",
+     "  2.00000000e-04", 0),
+    ("  2.00500000e-04  1.89000000e+00  1.10000000e-07  1.00500000e-07  1.00000000e-07  1.50000000e+00",
+     "  2.01000000e-04", 1),
+    ("  2.00500000e-04  1.89000000e+00  1.10000000e-07  1.00500000e-07  1.00000000e-07  9.40000000e-01",
+     "  2.01000000e-04", 0),
+    ("  3.50000000e-04  1.62000000e+00  1.00500000e-07  1.00500000e-07  1.00000000e-07  8.20000000e-01",
+     "  4.00000000e-04", 1),
+])
+def test_command_disturb_hold_around_step(tmp_path, row, following, expected):
+    # Insert a hold pulse just before or after the step start at 200 us, or late in the run
+    result, figures = run_command(tmp_path, *DISTURB, change=("disturb.dat", following, row + "\n" + following))
+    assert result.returncode == 0, result.stderr
+    assert figures["rearm_dip"] == [1.0]
+    assert figures["rearm_step"] == [float(expected)]
+
+
+def test_command_disturb_without_step_fails(tmp_path):
+    result, figures = run_command(tmp_path, *DISTURB[:4], *DISTURB[7:])
+    assert result.returncode != 0
+    assert "--step" in result.stderr
+    assert figures == {}
+
+
+@pytest.mark.parametrize("change, message", [
+    (("disturb.dat", "  1.17000000e-04  1.80000000e+00", "  1.17000000e-04  1.8O000000e+00"), "not a number"),
+    (("disturb.dat", "  1.00000000e-07  0.00000000e+00\n", "  1.00000000e-07\n"), "entries where the header"),
+    (("disturb.dat", " hold\n", " hold2\n"), "column hold is missing"),
+])
+def test_command_disturb_with_bad_file_fails(tmp_path, change, message):
+    result, figures = run_command(tmp_path, *DISTURB, change=change)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert figures == {}
+
+
+def test_command_disturb_missing_file_fails(tmp_path):
+    result, figures = run_command(tmp_path, *DISTURB, remove="disturb.dat")
+    assert result.returncode != 0
+    assert "not found" in result.stderr
+    assert figures == {}
 
 
 def test_command_trim(tmp_path):
