@@ -9,11 +9,11 @@ rsup vsrc vdd 10
 xcore vdd 0 pg ctrl vbias va vb azuref_core
 xbias vdd 0 pg vbias azuref_biasgen
 xamp vdd 0 vasense vb ampout pg azuref_amp
-xstart vdd 0 pg ctrl vbias va hold boost azuref_startup
+xstart vdd 0 pg ctrl vbias va hold casdown azuref_startup
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 vdd 1k
-xmirror vdd 0 pg trim0 trim1 trim2 out1 load2 load3 boost azuref_mirror
+xmirror vdd 0 pg trim0 trim1 trim2 out1 load2 load3 casdown azuref_mirror
 vmeas1 out1 load1 0
 xload1 load1 0 azuref_tail_load
 xload2 load2 0 azuref_tail_load
@@ -40,11 +40,10 @@ xpasscopy ampout 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.
 * Start the operating point near the conducting state, because a dead
 * core is also a solution and .op can land on it.
 .csparam vsupply={vdd}
-.nodeset v(pg)={vdd-0.9} v(ctrl)=0.49 v(va)=0.45 v(vb)=0.45 v(vbias)=1.04 v(hold)=0 v(boost)=0
+.nodeset v(pg)={vdd-0.9} v(ctrl)=0.49 v(va)=0.45 v(vb)=0.45 v(vbias)=1.04 v(hold)=0 v(casdown)=0
 
 .control
 * search state, kept in the const plot across analyses
-let target = 0
 let low = 0
 let high = 0
 let mid = 0
@@ -72,34 +71,27 @@ set wr_singlescale
 set wr_vecnames
 wrdata loop.dat gain_db phase
 
-* ctrl level while the start-up holds it, which ctrl keeps on release
+* held state at the hand-over
+* The amplifier already runs while the start-up holds ctrl, so the offset
+* that makes it see the held vb - va reproduces the hand-over state. A
+* bisection of ctrl over a wide offset range found a second, high-current
+* operating point at ss_cold.
 alter vforce dc = $&vsupply
 op
-let const.target[0] = v(ctrl)
-let ctrl_hold_v = const.target
+let ctrl_hold_v = v(ctrl)
+let const.offset[0] = v(vb) - v(va)
 echo "ctrl_hold_v = $&ctrl_hold_v"
-alter vforce dc = 0
 
-* bisect the input offset that puts ctrl at the held level, 14 steps over -0.06 to 0.34 V
-let const.low[0] = -0.06
-let const.high[0] = 0.34
-let const.step[0] = 0
-while const.step < 14
-  let const.mid[0] = (const.low + const.high)/2
-  alter voffset dc = $&const.mid
-  op
-  if v(ctrl) < const.target
-    let const.low[0] = const.mid
-  else
-    let const.high[0] = const.mid
-  end
-  let const.step[0] = const.step + 1
-end
-let const.offset[0] = (const.low + const.high)/2
+* Leave hold to the start-up from here on, because with hold forced low the
+* dead core is a solution too, and ss_cold fell onto it.
+alter vforce dc = 0
+alter rforce = 1e12
 alter voffset dc = $&const.offset
 op
 let iout_release_na = i(vmeas1)*1e9
+let ctrl_release_v = v(ctrl)
 echo "offset_release_v = $&const.offset"
+echo "ctrl_release_v = $&ctrl_release_v"
 echo "iout_release_na = $&iout_release_na"
 
 * loop gain at the release current
@@ -114,9 +106,10 @@ echo "ugf_release_hz = $&ugf_release_hz"
 echo "pm_release_deg = $&pm_release_deg"
 
 * bisect the input offset that puts the output at 80 nA, below the lowest
-* current after the hand-over in every start-up run
+* current after the hand-over in every start-up run, between -60 mV and
+* the hand-over offset
 let const.low[0] = -0.06
-let const.high[0] = 0.34
+let const.high[0] = const.offset
 let const.step[0] = 0
 while const.step < 14
   let const.mid[0] = (const.low + const.high)/2

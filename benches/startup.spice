@@ -29,11 +29,11 @@ xfreeload3 freeload3 0 azuref_tail_load
 xcore vddheld 0 pg ctrl vbias va vb azuref_core
 xbias vddheld 0 pg vbias azuref_biasgen
 xamp vddheld 0 va vb ctrl pg azuref_amp
-xstart vddheld 0 pg ctrl vbias va hold boost azuref_startup
+xstart vddheld 0 pg ctrl vbias va hold casdown azuref_startup
 rheld0 trimheld0 0 1k
 rheld1 trimheld1 0 1k
 rheld2 trimheld2 vddheld 1k
-xmirror vddheld 0 pg trimheld0 trimheld1 trimheld2 heldout1 heldout2 heldout3 boost azuref_mirror
+xmirror vddheld 0 pg trimheld0 trimheld1 trimheld2 heldout1 heldout2 heldout3 casdown azuref_mirror
 vheld1 heldout1 heldload1 0
 vheld2 heldout2 heldload2 0
 vheld3 heldout3 heldload3 0

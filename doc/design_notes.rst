@@ -247,6 +247,116 @@ Model ripple filter read the onset as ripple.
   A side effect is that ripple below about 100 kHz counts partly as a supply
   change, which the datasheet states.
 
+Start-up as a timeline
+----------------------
+
+The start-up of the first release held ctrl, overdrove pg to 4 to 7.7 times
+nominal and handed over to the amplifier with vb up to 135 mV above va, so
+the current fell to half and came back on the slow closed-loop mode (DR10).
+The outputs also sat at zero for 23 to 33 us (DR11). The present start-up
+runs as a timeline with its own phase for each job.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Starts when
+     - What acts
+     - Supply at tt, 1.62 V
+   * - Arm
+     - the rail rises, or sense rises on a dead core
+     - sense high, hold reference up within about 3 us
+     - under 1 uA
+   * - Boost
+     - armed
+     - pg pulled toward the boost target (about 1.2 times nominal at tt
+       and 1.62 V) by a pair with a 1.5 to 3 uA tail, vbias lifted to about
+       0.85 V by a follower, the mirror's cascode gate pulled low, ctrl held
+       on a diode of four ctrl-nfet units, amplifier running
+     - 4 to 6 uA
+   * - Relax
+     - the boost timer ends, about 15 us after sense falls with ctrl at
+       its held level
+     - ctrl still held, pull-down and follower off, v0 and vbias relax to
+       the held current
+     - 3.6 uA
+   * - Run
+     - the relax timer ends, about 10 us later
+     - hold falls and the amplifier, already biased, takes ctrl
+     - 2.15 uA
+
+Both timers are MIM capacitors charged by one pg unit each, so their time
+scales with the current that charges the bias generator's nodes. The
+supply figures come from a scratch copy of the startup deck at tt with the
+1 us ramp to 1.62 V, core and bias generator extracted. The boost draws
+more than the 2.5 uA of the settled supply for about 50 us. The settled
+supply current rose from 2.14 to 2.17 uA at tt, because the mirror's
+cascode bias now runs at 32 nA.
+
+Failures met on the way, each in scratch copies of the startup deck with
+the core and the bias generator extracted:
+
+No boost at all.
+  With ctrl held and no pg pull-down, pg (about 13 pF of pfet gate) fell
+  from the rail at the 240 nA of the ctrl nfets and took 50 us. Dead time
+  65 us, settle 209 to 229 us at tt.
+
+Pull-down and precharge with one release step (first attempt).
+  A pair pulling pg toward a replica level and a follower on vbias gave
+  22.6 us of dead time, because the mirror's cascode bias only started once
+  pg was down, and 243 us of settling, because v1 and v2 (about 1.5 pF each
+  on 40 nA) were still low at the hand-over and dragged vbias back to
+  0.8 V. Fix: the cascode gate is pulled low while boosting and its bias
+  runs at twice the current, and the boost lasts as long as a timer paced
+  by a pg unit.
+
+Amplifier wake-up kick (second attempt).
+  With two timers the hand-over came at 47 to 73 us, but the output rang
+  from 115 to 145 nA after it and settled in 186 to 212 us. The amplifier's
+  tail switch had left its mirror node at 0 V, and while that node charged
+  at about 10 nA the output side pushed ctrl up by 15 mV. Fix: the
+  amplifier runs from power-up. The held ctrl diode carries several hundred
+  nA, so the amplifier's 20 to 40 nA moves the held level by a few mV.
+
+Supply dependence of the hold (third attempt).
+  At tt with the 1 us ramp to 1.62 V the start-up settled in 109 us, but
+  over the 24 cases (three corners, two ends, two ramps, free and held) the
+  peak reached 272 to 305 nA at 1.98 V and the held start with the 1 ms ramp
+  took 198 to 218 us. The hold reference rises about 1.6 times from 1.62 to
+  1.98 V, and the timers ran out while the bench held ctrl at 0 V. Fixes: a
+  detector of ctrl below its held level resets the boost timer, the boost
+  target was lowered and the pair made 24 to 1. A self-biased hold
+  reference was tried and dropped: it took 20 to 35 us to start and still
+  moved hg by 37 to 60 mV between the supply ends.
+
+Glitches from the cascode pull-down.
+  A strong pull-down on the cascode gate let 224 nA of displacement current
+  reach the outputs during the 1 us ramp, and the boost's falling edge,
+  coupled through its gate, gave a 600 to 1,100 nA glitch about 1 ns long.
+  A long device in series now limits the pull-down to about 0.1 uA and
+  isolates the switch's edge.
+
+With these changes the 24 scratch cases settled in 13.5 to 193.3 us
+(worst ff_hot and ss_cold with the 1 us ramp, tt with the 1 us ramp to
+1.98 V), with dead time at most 9.5 us and peak at most 188 nA. The 150 us
+target is missed at 1.98 V and at ff_hot with 1.62 V, because the hold
+reference's supply dependence leaves the held current at up to 1.3 times
+nominal at 1.98 V and about 0.85 times at ff_hot with 1.62 V, and the slow
+closed-loop mode (about 42 us) then needs three to four time constants.
+The sign-off figures are in the README, Results.
+
+The loop row at the release current now uses the held state of the new
+start-up, in which the amplifier is already running. Its bisection of the
+held ctrl level lands on a second operating point at ss_cold (290 nA), so
+rows phase_margin_release and phase_margin_low stay in signoff/pending
+with that reason. The disturbance bench shows no re-arm under any event,
+but after the dip to 0.9 V for 20 us the core comes back on its slow mode
+in 152.6 to 157.6 us against 150 us; that row stays in signoff/pending.
+
+Not run for this change: the 10 mismatch samples of ``make
+startup-mismatch``, the crossings of ``make crossings`` and the datasheet
+plots, which still show the first release's start-up.
+
 Crossings
 ---------
 

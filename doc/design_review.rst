@@ -127,6 +127,62 @@ plan added the two R cases.
        and pm_release_deg at the held ctrl level (row phase_margin_release).
        The plan's loop case at a tenth of the current is not run, because
        the loop now takes over near nominal.
+   * - DR10
+     - Free start, 1 us ramp. The hold overdrove the core to 4 to 7.7 times
+       nominal, and the amplifier switched on with vb 90 to 135 mV above
+       va, so the current fell to half and start-up missed 200 us at
+       ss_cold and ff_hot.
+     - high
+     - The boost pulls pg toward a target near 1.2 times nominal instead of
+       overdriving it, vbias is lifted by a follower of its own, and the
+       release has two steps: the boost stops on a timer, ctrl stays held
+       for a second timer, then the amplifier, which now runs from
+       power-up, takes ctrl.
+     - ``startup`` bench at every corner, both ramps and ends, free and
+       held (rows startup_settle, startup_peak), and ``make
+       startup-mismatch`` (10 samples at ss_cold and ff_hot, outside CI,
+       not yet run).
+   * - DR11
+     - Same runs. Every output rested at zero for 23 to 33 us after the rail
+       reached 1.62 V.
+     - medium
+     - The pg pull-down has a 1.5 to 3 uA tail, the hold reference starts
+       within about 3 us, and the mirror's cascode gate is pulled low while
+       boosting, with its bias at 32 nA.
+     - ``startup`` bench, row startup_dead (at most 10 us).
+   * - DR12
+     - The loop row at the release current judged ctrl held without the
+       boost, a state the transient never reached.
+     - medium
+     - With the new start-up the hand-over happens from exactly that held
+       state, with the amplifier already running. A second operating point
+       at 80 nA covers the lowest current after the hand-over.
+     - ``loop`` bench, rows phase_margin_release and phase_margin_low. Both
+       stay in signoff/pending, because the bench's bisection finds a
+       second operating point at ss_cold.
+   * - DR13
+     - The amplifier, start-up and mirror schematics carried no estimated
+       wire loads.
+     - low
+     - Each of the three schematics loads every port and every net that
+       spans the block with half the perimeter of its planned square of
+       minimum-width metal1 at 0.0848 fF/um. The amplifier and mirror
+       loads moved the phase margin by at most 0.10 degrees and the output
+       and supply currents by less than 0.001 % in the loop and op benches
+       at tt and ff_hot. The start-up's loads were not measured alone.
+     - Every bench that includes the three schematics.
+   * - DR14
+     - ss_cold, 1 us ramp. The start-up budget had no phase for the hold, so
+       the dead time and the peak were not budgeted and the hand-over came
+       with v0 and vbias far above their levels.
+     - high
+     - The start-up runs as four phases (arm, boost, relax, run), each with
+       its supply cost in the Design notes, section Start-up as a timeline.
+       The 150 us target is met at tt with 1.62 V but missed at 1.98 V and
+       at the skewed corners, where the hold reference's supply dependence
+       sets the held current off nominal.
+     - ``startup`` and ``disturb`` benches (rows startup_dead,
+       startup_peak, disturb_recover, disturb_rearm_step).
 
 Review of the built design
 --------------------------
@@ -144,3 +200,7 @@ level, MD2 became 15 units at 400 nA and the compensation cap 6.4 pF. These
 changes were checked by the benches named in the table, at every corner and
 at the crossings (Design notes, Crossings). They have not had a review by
 anyone outside the design.
+
+A second review of the built design and a review of the next-release plan
+found DR10 to DR14, entered in the table above. The fixes for them have not
+had a review by anyone outside the design.

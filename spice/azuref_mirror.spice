@@ -1,6 +1,6 @@
 * azuref output mirror
 
-.subckt azuref_mirror vdd vss pg trim0 trim1 trim2 iout1 iout2 iout3 boost
+.subckt azuref_mirror vdd vss pg trim0 trim1 trim2 iout1 iout2 iout3 casdown
 
 * trim inverters, shared by the three outputs
 xinvp0 trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, long for low leakage
@@ -18,10 +18,10 @@ xbiasmirror0 nbias pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd
 xbiasmirror1 nbias pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbiasdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, weak inversion at 32 nA
 * cascode gate pulled low while the start-up boosts
-* The long device limits the pull to about 0.1 uA, so a 1 us supply ramp
-* still lifts the gate and no displacement current reaches the outputs.
-xcaslimit cascode_gate vdd caspull vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xcasoff caspull boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* casdown sits at a ctrl-unit diode level only while the start-up boosts,
+* so the pull-down stays off during the supply ramp and no displacement
+* current reaches the outputs.
+xcasdown cascode_gate casdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a fifth of a ctrl unit, about 80 nA at tt
 xbiassink cascode_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with the diode
 xgatediode1 gate_stack1 cascode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=7.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ narrow and long for a high VSG at 32 nA
 xgatediode2 gate_stack2 cascode_gate gate_stack1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=7.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -106,5 +106,5 @@ cwire_trimb0 trimb0 vss 6.6f
 cwire_trimb1 trimb1 vss 6.6f
 cwire_trimb2 trimb2 vss 6.6f
 cwire_cascode_gate cascode_gate vss 6.6f
-cwire_boost boost vss 6.6f
+cwire_casdown casdown vss 6.6f
 .ends azuref_mirror

@@ -1,5 +1,5 @@
 * azuref start-up
-.subckt azuref_startup vdd vss pg ctrl vbias va hold boost
+.subckt azuref_startup vdd vss pg ctrl vbias va hold casdown
 
 * arming leak on sense
 xpu0 sense vss pu1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ forty long units, 12 to 27 nA, arm a dead core and set the re-arm floor
@@ -128,9 +128,13 @@ xhd2 hsrc hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 
 xhd3 hsrc hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xhpass ctrl hold hsrc vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
-* pg target while boosting
+* pg target and cascode pull-down level while boosting
 xhqp hq hm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhq hq hq vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one ctrl nfet unit at the hold current
+xcdp casdown boost hq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes hq to the mirror's cascode pull-down while boosting
+xcdn casdown boostb cds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcds cds hq vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ about 0.1 uA, so casdown falls over about 1 us
+xccd casdown vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF slows the release of the cascode gate, whose fast step put a 250 nA glitch on the outputs
 xpx x x vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pg unit, x is pg at the boost current
 xnx x hq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sets the boost near 1.2 times nominal at tt and 1.62 V
 
@@ -172,7 +176,7 @@ cwire_ctrl ctrl vss 8.7f
 cwire_vbias vbias vss 8.7f
 cwire_va va vss 8.7f
 cwire_hold hold vss 8.7f
-cwire_boost boost vss 8.7f
+cwire_casdown casdown vss 8.7f
 cwire_sense sense vss 8.7f
 cwire_armed armed vss 8.7f
 cwire_boostb boostb vss 8.7f

@@ -2,7 +2,7 @@
 
 azuref is a 100 nA resistorless current reference for SKY130, made to bias the chopper instrumentation amplifier of a wearable biopotential chip and its neighbours. It runs from 1.62 to 1.98 V and 0 to 70 C on a rail that it shares with switching microcontroller logic, and it sources three equal currents into nfet tail-mirror inputs.
 
-The core is a beta multiplier whose resistor is a triode nfet_01v8 stack, MR. Two diode-connected subthreshold nfets, MA and MB with K_B/K_A = 4, put eta*V_T*ln 4 (about 45 mV) across MR. A resistorless bias generator drives the gate of MR: a strong-inversion stack of MR's own unit device (MD2) followed by three subthreshold differential pairs. Its output tracks V_TH of MR plus an overdrive that rises slower than T, so the rising overdrive cancels the falling product of mobility and V_T. A five-transistor amplifier forces equal drain voltages on MA and MB. The start-up arms on a dead core, switches the amplifier off and holds ctrl at a level that runs the core just above nominal, and hands over once a copy of branch A shows that MR conducts at its working resistance. A cascoded pfet mirror with a 3-bit trim gives the outputs.
+The core is a beta multiplier whose resistor is a triode nfet_01v8 stack, MR. Two diode-connected subthreshold nfets, MA and MB with K_B/K_A = 4, put eta*V_T*ln 4 (about 45 mV) across MR. A resistorless bias generator drives the gate of MR: a strong-inversion stack of MR's own unit device (MD2) followed by three subthreshold differential pairs. Its output tracks V_TH of MR plus an overdrive that rises slower than T, so the rising overdrive cancels the falling product of mobility and V_T. A five-transistor amplifier forces equal drain voltages on MA and MB. The start-up arms on a dead core and runs as a timeline: it pulls pg toward a target near nominal current, lifts vbias with a follower and holds ctrl on a diode, stops the boost on a timer paced by the core current, lets the bias generator relax for a second timer and then leaves ctrl to the amplifier, which runs from power-up. A cascoded pfet mirror with a 3-bit trim gives the outputs.
 
 ```
                                             trim[2:0]
@@ -71,8 +71,8 @@ Faults: the swapped amplifier inputs fail iout_typical (118.1 nA), MD2 fed from 
 |---|---|---|---|
 | azuref_core | spice/azuref_core.spice | layout/azuref_core.tcl | pg diode set by ctrl, branches A and B at 200 nA each, MA, MB, MR |
 | azuref_biasgen | spice/azuref_biasgen.spice | layout/azuref_biasgen.tcl | MD1 tail reference, 15-unit MD2 stack at 400 nA, three subthreshold pairs, vbias filter cap |
-| azuref_amp | spice/azuref_amp.spice | | five-transistor amplifier with pfet inputs on va and vb, output ctrl, 6.4 pF cap_mim_m3_1, switched off by hold |
-| azuref_startup | spice/azuref_startup.spice | | release sense (copy of branch A over MR-like devices), hold level and pg boost for ctrl, hold output |
+| azuref_amp | spice/azuref_amp.spice | | five-transistor amplifier with pfet inputs on va and vb, output ctrl, 6.4 pF cap_mim_m3_1, running from power-up |
+| azuref_startup | spice/azuref_startup.spice | | alive sense (copy of branch A over MR-like devices), pg pull-down toward a boost target, vbias follower, held ctrl level, boost and relax timers, hold and boost outputs |
 | azuref_mirror | spice/azuref_mirror.spice | | cascoded pfet outputs with binary trim legs, trim inverters |
 | azuref | spice/azuref.spice | | top level, wiring only, includes the five blocks |
 
@@ -88,10 +88,11 @@ You need the chip machine image: ngspice 45, OpenVAF, Magic 8.3, the SKY130 PDK 
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the op bench at tt and prints the three output currents and the supply current |
+| `make sim` | draws the layouts if they are missing, then runs the op bench at tt and prints the three output currents and the supply current |
 | `make layout` | draws the core and the bias generator into build/layout |
 | `make test` | runs pytest, draws the layouts, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `make temp CORNER=ff_hot` | runs one bench at one corner (op, trim, temp, line, ripple, psr, startup, loop, noise) |
+| `make temp CORNER=ff_hot` | runs one bench at one corner (op, trim, temp, line, ripple, psr, startup, disturb, loop, noise) |
+| `make startup-mismatch` | runs the startup bench with 10 mismatch samples at ss_cold and ff_hot, 1 us ramp, both supply ends, outside CI |
 | `make overdrive CORNER=tt` | runs the overdrive design bench, which has no row |
 | `make crossings` | runs op, loop and startup once at the crossings of the supply, temperature and process ranges, outside CI |
 | `make model CORNER=tt` | fits the Verilog-A model at one corner and compares it with the transistors |
