@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := op trim temp line ripple psr startup disturb loop noise
+BENCHES := op trim temp line ripple psr startup disturb loop handover noise
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -48,7 +48,7 @@ overdrive:
 
 # op, loop and start-up once at the crossings of the ranges, outside CI
 crossings: layout
-	signoff sim crossings/azuref_crossings.toml op loop --corner $(CROSSINGS) --out build/crossings/steady
+	signoff sim crossings/azuref_crossings.toml op loop handover --corner $(CROSSINGS) --out build/crossings/steady
 	signoff sim crossings/azuref_crossings.toml startup --corner $(CROSSINGS) --at ramp=1u,1m --out build/crossings/startup
 
 # start-up with 10 mismatch samples at the skewed corners, outside CI

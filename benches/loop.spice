@@ -41,15 +41,9 @@ xpasscopy ampout 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.
 * core is also a solution and .op can land on it.
 .csparam vsupply={vdd}
 .nodeset v(pg)={vdd-0.9} v(ctrl)=0.49 v(va)=0.45 v(vb)=0.45 v(vbias)=1.04 v(hold)=0 v(casdown)=0
++ v(xbias.v0)=0.92 v(xstart.sense)=0 v(xstart.t1)={vdd} v(xstart.t2)={vdd}
 
 .control
-* search state, kept in the const plot across analyses
-let low = 0
-let high = 0
-let mid = 0
-let step = 0
-let offset = 0
-
 * loop gain at the nominal operating point
 op
 let pg_v = v(pg)
@@ -71,72 +65,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata loop.dat gain_db phase
 
-* held state at the hand-over
-* The amplifier already runs while the start-up holds ctrl, so the offset
-* that makes it see the held vb - va reproduces the hand-over state. A
-* bisection of ctrl over a wide offset range found a second, high-current
-* operating point at ss_cold.
-alter vforce dc = $&vsupply
-op
-let ctrl_hold_v = v(ctrl)
-let const.offset[0] = v(vb) - v(va)
-echo "ctrl_hold_v = $&ctrl_hold_v"
-
-* Leave hold to the start-up from here on, because with hold forced low the
-* dead core is a solution too, and ss_cold fell onto it.
-alter vforce dc = 0
-alter rforce = 1e12
-alter voffset dc = $&const.offset
-op
-let iout_release_na = i(vmeas1)*1e9
-let ctrl_release_v = v(ctrl)
-echo "offset_release_v = $&const.offset"
-echo "ctrl_release_v = $&ctrl_release_v"
-echo "iout_release_na = $&iout_release_na"
-
-* loop gain at the release current
-ac dec 20 10 10meg
-let gain = -v(ampout)/v(ctrl)
-let gain_db = db(gain)
-let phase = 180/pi*cph(gain)
-meas ac ugf_release_hz when gain_db=0
-meas ac phase_release find phase when gain_db=0
-let pm_release_deg = 180 + phase_release
-echo "ugf_release_hz = $&ugf_release_hz"
-echo "pm_release_deg = $&pm_release_deg"
-
-* bisect the input offset that puts the output at 80 nA, below the lowest
-* current after the hand-over in every start-up run, between -60 mV and
-* the hand-over offset
-let const.low[0] = -0.06
-let const.high[0] = const.offset
-let const.step[0] = 0
-while const.step < 14
-  let const.mid[0] = (const.low + const.high)/2
-  alter voffset dc = $&const.mid
-  op
-  if i(vmeas1) < 80e-9
-    let const.low[0] = const.mid
-  else
-    let const.high[0] = const.mid
-  end
-  let const.step[0] = const.step + 1
-end
-let const.offset[0] = (const.low + const.high)/2
-alter voffset dc = $&const.offset
-op
-let iout_low_na = i(vmeas1)*1e9
-echo "iout_low_na = $&iout_low_na"
-
-* loop gain at the lowest current after the hand-over
-ac dec 20 10 10meg
-let gain = -v(ampout)/v(ctrl)
-let gain_db = db(gain)
-let phase = 180/pi*cph(gain)
-meas ac ugf_low_hz when gain_db=0
-meas ac phase_low find phase when gain_db=0
-let pm_low_deg = 180 + phase_low
-echo "ugf_low_hz = $&ugf_low_hz"
-echo "pm_low_deg = $&pm_low_deg"
 .endc
 .end

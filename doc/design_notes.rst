@@ -193,7 +193,7 @@ Amplifier pull-downs floating while held.
   10 nA from ctrl against the hold level, which lowers the hand-over current
   a little.
 
-Start-up, third attempt (the present circuit).
+Start-up, third attempt (the first release, replaced by the timeline below).
   The third attempt put together the changes above: release sense on a
   copy of branch A with a ratio pull-up, amplifier switched off while held,
   ctrl held on a diode fed from a V_GS-referenced stack, a pg boost gated by
@@ -271,8 +271,8 @@ runs as a timeline with its own phase for each job.
      - armed
      - pg pulled toward the boost target (about 1.2 times nominal at tt
        and 1.62 V) by a pair with a 1.5 to 3 uA tail, vbias lifted to about
-       0.85 V by a follower, the mirror's cascode gate pulled low, ctrl held
-       on a diode of four ctrl-nfet units, amplifier running
+       0.85 V by a follower, the mirror's cascode gate pulled down, ctrl
+       held on a diode of four ctrl-nfet units, amplifier running
      - 4 to 6 uA
    * - Relax
      - the boost timer ends, about 15 us after sense falls with ctrl at
@@ -286,27 +286,28 @@ runs as a timeline with its own phase for each job.
      - 2.15 uA
 
 Both timers are MIM capacitors charged by one pg unit each, so their time
-scales with the current that charges the bias generator's nodes. The
-supply figures come from a scratch copy of the startup deck at tt with the
-1 us ramp to 1.62 V, core and bias generator extracted. The boost draws
-more than the 2.5 uA of the settled supply for about 50 us. The settled
-supply current rose from 2.14 to 2.17 uA at tt, because the mirror's
-cascode bias now runs at 32 nA.
+scales with the current that charges the bias generator's nodes. The supply
+figures come from a scratch copy of the startup deck at tt with the 1 us
+ramp to 1.62 V, core and bias generator extracted. The boost draws more
+than the 2.5 uA of the settled supply for about 50 us after power-up. The
+settled supply current rose from 2.14 to 2.17 uA at tt, because the
+mirror's cascode bias now runs at 32 nA.
 
 Failures met on the way, each in scratch copies of the startup deck with
-the core and the bias generator extracted:
+the core and the bias generator extracted (tt with the 1 us ramp to 1.62 V
+unless a corner is named):
 
 No boost at all.
   With ctrl held and no pg pull-down, pg (about 13 pF of pfet gate) fell
   from the rail at the 240 nA of the ctrl nfets and took 50 us. Dead time
-  65 us, settle 209 to 229 us at tt.
+  65 us, settle 209 to 229 us.
 
 Pull-down and precharge with one release step (first attempt).
   A pair pulling pg toward a replica level and a follower on vbias gave
   22.6 us of dead time, because the mirror's cascode bias only started once
   pg was down, and 243 us of settling, because v1 and v2 (about 1.5 pF each
   on 40 nA) were still low at the hand-over and dragged vbias back to
-  0.8 V. Fix: the cascode gate is pulled low while boosting and its bias
+  0.8 V. Fix: the cascode gate is pulled down while boosting and its bias
   runs at twice the current, and the boost lasts as long as a timer paced
   by a pg unit.
 
@@ -319,43 +320,74 @@ Amplifier wake-up kick (second attempt).
   nA, so the amplifier's 20 to 40 nA moves the held level by a few mV.
 
 Supply dependence of the hold (third attempt).
-  At tt with the 1 us ramp to 1.62 V the start-up settled in 109 us, but
-  over the 24 cases (three corners, two ends, two ramps, free and held) the
-  peak reached 272 to 305 nA at 1.98 V and the held start with the 1 ms ramp
-  took 198 to 218 us. The hold reference rises about 1.6 times from 1.62 to
-  1.98 V, and the timers ran out while the bench held ctrl at 0 V. Fixes: a
-  detector of ctrl below its held level resets the boost timer, the boost
-  target was lowered and the pair made 24 to 1. A self-biased hold
-  reference was tried and dropped: it took 20 to 35 us to start and still
-  moved hg by 37 to 60 mV between the supply ends.
+  The third attempt settled in 109 us, but over 24 cases (three corners,
+  two ends, two ramps, free and held) the peak reached 272 to 305 nA at
+  1.98 V and the held start with the 1 ms ramp took 198 to 218 us. The hold
+  reference rises about 1.6 times from 1.62 to 1.98 V, and the timers ran
+  out while the bench held ctrl at 0 V. Fixes: a detector of ctrl below its
+  held level resets the boost timer, the boost target was lowered and the
+  pair made 24 to 1.
+
+Self-biased hold reference (tried, not kept).
+  A hold reference that feeds its own V_GS stack from a mirror of its
+  output, started by a pfet diode and a MIM kick, made hg independent of
+  the supply (1.257 V at 1.62 V, 1.262 V at 1.98 V) and settled in 81 us
+  at 1.98 V. It moved the held current with the corner instead: 0.6 times
+  nominal at ff_hot, where the start-up took 246 us. Mixing it with the
+  first reference gave 110 to 198 us, no better than the kept design.
 
 Glitches from the cascode pull-down.
-  A strong pull-down on the cascode gate let 224 nA of displacement current
-  reach the outputs during the 1 us ramp, and the boost's falling edge,
-  coupled through its gate, gave a 600 to 1,100 nA glitch about 1 ns long.
-  A long device in series now limits the pull-down to about 0.1 uA and
-  isolates the switch's edge.
+  A pull-down on the cascode gate switched by the boost let 174 to 244 nA
+  of displacement current reach the outputs during the 1 us ramp (row
+  startup_peak in the first CI run of the new start-up), and a fast
+  release of the gate gave a glitch of 250 to 1,100 nA about 1 ns long,
+  because the sum nodes discharged through the cascodes. The pull-down now
+  takes its gate from casdown, which the start-up sets to its ctrl-unit
+  level hq only while boosting. hq is zero during the ramp, and casdown
+  falls over about 1 us through a 0.1 uA device into 0.2 pF.
 
-With these changes the 24 scratch cases settled in 13.5 to 193.3 us
-(worst ff_hot and ss_cold with the 1 us ramp, tt with the 1 us ramp to
-1.98 V), with dead time at most 9.5 us and peak at most 188 nA. The 150 us
-target is missed at 1.98 V and at ff_hot with 1.62 V, because the hold
-reference's supply dependence leaves the held current at up to 1.3 times
-nominal at 1.98 V and about 0.85 times at ff_hot with 1.62 V, and the slow
-closed-loop mode (about 42 us) then needs three to four time constants.
-The sign-off figures are in the README, Results.
+Second operating point in the loop bench.
+  The loop row at the release current bisected the amplifier's input
+  offset until ctrl sat at its held level. With the new start-up the
+  bisection found a 290 nA operating point at ss_cold and read 25.6
+  degrees. The bench now applies the held vb - va as the offset, which is
+  the amplifier's input at the hand-over, and leaves hold to the start-up
+  for the free loop, so the dead core is no longer a DC solution.
 
-The loop row at the release current now uses the held state of the new
-start-up, in which the amplifier is already running. Its bisection of the
-held ctrl level lands on a second operating point at ss_cold (290 nA), so
-rows phase_margin_release and phase_margin_low stay in signoff/pending
-with that reason. The disturbance bench shows no re-arm under any event,
-but after the dip to 0.9 V for 20 us the core comes back on its slow mode
-in 152.6 to 157.6 us against 150 us; that row stays in signoff/pending.
+In ``signoff sim signoff/azuref.toml disturb startup --corner
+tt,ss_cold,ff_hot --samples 0`` on the present circuit (commit 4e84440's
+netlists) row startup_settle reads 99.4 to 174.7 us at tt, 138.4 to
+191.9 us at ss_cold and 112.3 to 193.1 us at ff_hot, startup_dead at most
+9.14 us (ss_cold, 1 us ramp to 1.62 V) and startup_peak at most 189.8 nA
+(ss_cold, 1 us ramp to 1.98 V). The 150 us target is met in 7 of the 12
+cases and missed with the 1 us ramp to 1.98 V at tt and ss_cold, with both
+ramps to 1.98 V at ss_cold, and with the 1 us ramp to 1.62 V at ff_hot.
+The cause is the held current, which the hold reference sets at up to 1.3
+times nominal at 1.98 V and about 0.85 times at ff_hot with 1.62 V. The
+slow closed-loop mode (about 42 us) then needs three to four time
+constants from the hand-over. Reaching 150 us everywhere needs a held
+current within about 10 % of nominal at every corner and supply, which
+neither the V_GS-referenced hold nor the self-biased one gives.
 
-Not run for this change: the 10 mismatch samples of ``make
-startup-mismatch``, the crossings of ``make crossings`` and the datasheet
-plots, which still show the first release's start-up.
+The disturbance bench shows no re-arm under any event. After the dip to
+0.9 V for 20 us the core comes back on its slow mode in 152.6 us at tt,
+154.6 us at ss_cold and 157.6 us at ff_hot against 150 us, and row
+disturb_recover stays in signoff/pending with these figures. The other
+events recover within 33 to 63 us.
+
+Loop figures with the new start-up, from ``signoff sim
+signoff/azuref.toml loop --corner tt,ss_cold,ff_hot --samples 0``: 77.5,
+84.7 and 62.3 degrees at nominal; 68.4 degrees at 120.5 nA, 83.4 degrees
+at 105.7 nA and 55.7 degrees at 113.4 nA at the hand-over; 83.7, 87.4 and
+73.0 degrees at the low point (80.0, 80.0 and 77.7 nA).
+
+The startup bench with the 1 ms ramp to 1.62 V at ff_hot now takes about
+four times as many Newton iterations as before (163,000 against 37,500 in
+a scratch deck with one copy), most of them while the rail passes 0.6 V,
+where an output carrying 30 pA changes the sign of its slope every few
+steps. Taking out single parts of the start-up (follower, pair, timers,
+clamp detector, wire loads) did not remove it. It costs CI time, not a
+figure.
 
 Crossings
 ---------

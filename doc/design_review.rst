@@ -140,8 +140,8 @@ plan added the two R cases.
        power-up, takes ctrl.
      - ``startup`` bench at every corner, both ramps and ends, free and
        held (rows startup_settle, startup_peak), and ``make
-       startup-mismatch`` (10 samples at ss_cold and ff_hot, outside CI,
-       not yet run).
+       startup-mismatch`` (10 samples at ss_cold and ff_hot, 1 us ramp,
+       outside CI, Design notes, Start-up as a timeline).
    * - DR11
      - Same runs. Every output rested at zero for 23 to 33 us after the rail
        reached 1.62 V.
@@ -155,11 +155,13 @@ plan added the two R cases.
        boost, a state the transient never reached.
      - medium
      - With the new start-up the hand-over happens from exactly that held
-       state, with the amplifier already running. A second operating point
-       at 80 nA covers the lowest current after the hand-over.
-     - ``loop`` bench, rows phase_margin_release and phase_margin_low. Both
-       stay in signoff/pending, because the bench's bisection finds a
-       second operating point at ss_cold.
+       state, with the amplifier already running. The loop bench applies
+       the held vb - va as the amplifier's input offset, which is its
+       input at the hand-over, and a second operating point near 80 nA
+       covers the lowest current after the hand-over (82 nA at ff_hot with
+       1.62 V in scratch start-up runs).
+     - ``loop`` bench at every corner, rows phase_margin_release and
+       phase_margin_low.
    * - DR13
      - The amplifier, start-up and mirror schematics carried no estimated
        wire loads.
@@ -178,9 +180,9 @@ plan added the two R cases.
      - high
      - The start-up runs as four phases (arm, boost, relax, run), each with
        its supply cost in the Design notes, section Start-up as a timeline.
-       The 150 us target is met at tt with 1.62 V but missed at 1.98 V and
-       at the skewed corners, where the hold reference's supply dependence
-       sets the held current off nominal.
+       The 150 us target is met in 7 of 12 cases and missed at 1.98 V and
+       at ff_hot with 1.62 V, where the hold reference sets the held
+       current 15 to 30 % off nominal.
      - ``startup`` and ``disturb`` benches (rows startup_dead,
        startup_peak, disturb_recover, disturb_rearm_step).
 

@@ -105,10 +105,13 @@ xhin holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 
 * hold current reference
 * The stack's gate sits at two V_GS, not at vdd, so its overdrive rises at
-* the slow and cold corners, where mobility is lower.
-xhc0 hg holdb hc1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ three long units, up within 3 us of arming
-xhc1 hc1 holdb hc2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xhc2 hc2 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* the slow and cold corners, where mobility is lower. Four wider units feed
+* hg rather than three narrow ones with the same current, because with three
+* the 1 ms ramps took four times as many Newton iterations near 0.6 V.
+xhc0 hg holdb hc1 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ four long units, up within 3 us of arming
+xhc1 hc1 holdb hc2 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xhc2 hc2 holdb hc3 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xhc3 hc3 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18
 xhg0 hg hg hg1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xhg1 hg1 hg1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xhn0 hm hg hn1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ four long units, slower and colder corners give more overdrive
@@ -134,6 +137,7 @@ xhq hq hq vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20
 xcdp casdown boost hq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes hq to the mirror's cascode pull-down while boosting
 xcdn casdown boostb cds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcds cds hq vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ about 0.1 uA, so casdown falls over about 1 us
+xcdh casdown holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds casdown at vss once released, when it is already near zero
 xccd casdown vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF slows the release of the cascode gate, whose fast step put a 250 nA glitch on the outputs
 xpx x x vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pg unit, x is pg at the boost current
 xnx x hq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sets the boost near 1.2 times nominal at tt and 1.62 V
