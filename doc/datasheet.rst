@@ -14,7 +14,8 @@ of MR with V_TH of MR's own unit device plus an overdrive that rises slower
 than T. The rising overdrive cancels the falling product of mobility and V_T,
 so the current stays within about 1 % over 0 to 70 C. A five-transistor
 amplifier forces equal drain voltages on MA and MB, a start-up circuit removes
-the zero-current state, and a cascoded pfet mirror with a 3-bit trim gives the
+the zero-current state and brings the core near its working point before the
+amplifier takes over, and a cascoded pfet mirror with a 3-bit trim gives the
 outputs.
 
 Block diagram and pins
@@ -64,77 +65,89 @@ Supply ripple                  50 mVpp square at 10 MHz on the pin is characteri
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from run A, the sign-off runs that
-``.ci/run`` made on a fresh clone of commit ea6b77c with an empty HOME on
-2026-12-24: ``signoff run signoff/azuref.toml`` for every row down to
-biasgen_area, and ``signoff run signoff/azuref_core.toml`` and ``signoff
-run signoff/azuref_biasgen.toml`` for the last one. In the column "From",
-"extracted" means that the core and the bias generator are their extracted
-layouts (capacitance only) while the amplifier, the start-up and the mirror
-are their schematics, and "model" means the Verilog-A model fitted at the
-same corner. The corners are tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V,
-high R and C) and ff_hot (ff, 70 C, 1.98 V, low R and C). Each output
-drives its tail load, the trim code is 4, and a row at one corner only is
-set at tt by the specification.
+Every figure in this table comes from run C, the sign-off run of
+signoff/azuref.toml that ``.ci/run`` made on a fresh clone of commit 8aa6697
+with an empty HOME on 2026-12-25, except the tt and ff_hot figures of the
+two hand-over rows, which come from ``signoff sim`` of the handover bench on
+the same commit. In the column "From", "extracted" means that the core and
+the bias generator are their extracted layouts (capacitance only) while the
+amplifier, the start-up and the mirror are their schematics with estimated
+wire loads, and "model" means the Verilog-A model fitted at the same corner.
+The corners are tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, high R and C)
+and ff_hot (ff, 70 C, 1.98 V, low R and C). Each output drives its tail
+load, the trim code is 4, and a row at one corner only is set at tt by the
+specification. Where a row has several cases (outputs, ramps, supply ends,
+events), the worst is shown.
 
-========================  ===============  =============  ========  =========  =========
+========================  ===============  =============  ========  =========  ==========
 Row                       Limit            tt             ss_cold   ff_hot     From
-========================  ===============  =============  ========  =========  =========
-iout_typical              95 to 105 nA     100.21 nA                           extracted
-iout_trimmed              at most 5 %      0.21 %         0.94 %    2.23 %     extracted
-temp_drift                at most 3 %      1.08 %         1.19 %    0.99 %     extracted
-temp_drift_typical (1)    at most 1 %      1.08 %                              extracted
-line_regulation           at most 1 %      0.053 %        0.024 %   0.073 %    extracted
-supply_current            at most 2.5 uA   2.14 uA                             extracted
-ripple_shift              at most 2 %      0.27 %         0.18 %    0.16 %     extracted
-supply_sensitivity (1)    at most 10 %/V   85.8 %/V       97.7 %/V  74.0 %/V   extracted
-startup_settle (2)        at most 200 us   183.7 to       191.7 to  187.7 to   extracted
-                                           188.1 us       204.6 us  206.4 us
-startup_alive             at least 50 nA   100.16 nA      99.05 nA  102.22 nA  extracted
-phase_margin              at least 45 deg  78.0 deg       85.2 deg  62.9 deg   extracted
-phase_margin_release (3)  at least 45 deg  65.9 deg       81.1 deg  55.5 deg   extracted
-mismatch_out1 to 3 (4)    at most 0.05     0.032, 0.031,                       extracted
-                                           0.031
+========================  ===============  =============  ========  =========  ==========
+iout_typical              95 to 105 nA     100.50 nA                           extracted
+iout_trimmed              at most 5 %      0.51 %         0.51 %    2.04 %     extracted
+temp_drift                at most 3 %      0.95 %         1.00 %    0.90 %     extracted
+temp_drift_typical (1)    at most 1 %      0.95 %                              extracted
+line_regulation           at most 1 %      0.059 %        0.016 %   0.076 %    extracted
+supply_current            at most 2.5 uA   2.17 uA                             extracted
+ripple_shift              at most 2 %      0.07 %         0.22 %    0.00 %     extracted
+supply_sensitivity (1)    at most 10 %/V   87.1 %/V       268.1 %/V  76.0 %/V   extracted
+startup_settle (2)        at most 200 us   174.2 us       192.0 us  196.7 us   extracted
+startup_alive             at least 50 nA   100.46 nA      99.47 nA  102.43 nA  extracted
+startup_dead (3)          at most 10 us    7.25 us        9.74 us   6.79 us    extracted
+startup_peak (3)          at most 200 nA   176.9 nA       188.1 nA  152.0 nA   extracted
+phase_margin              at least 45 deg  77.5 deg       84.7 deg  62.4 deg   extracted
+phase_margin_release (4)  at least 45 deg  69.1 deg       none      57.0 deg   extracted
+phase_margin_low (4)      at least 45 deg  83.7 deg       none      75.3 deg   extracted
+disturb_recover (5)       at most 150 us   152.6 us       154.6 us  157.6 us   extracted
+disturb_rearm_step (3)    0                0              0         0          extracted
+mismatch_out1 to 3 (6)    at most 0.05     0.024, 0.024,                       extracted
+                                           0.024                               
 trim_monotonic            1                1              1         1          extracted
-trim_range (1)            none             28.3 %         28.3 %    28.0 %     extracted
-trim_step (1)             none             4.05 %         4.09 %    4.38 %     extracted
-output_noise (1) (3)      none             30.6 pA        33.2 pA   27.1 pA    extracted
-model_agreement           at most 1 %      0.030 %        0.029 %   0.031 %    model
-model_drift (3)           at most 3 %      1.06 %         1.17 %    0.96 %     model
+trim_range (1)            none             28.3 %         28.3 %    27.9 %     extracted
+trim_step (1)             none             4.06 %         4.08 %    4.40 %     extracted
+output_noise (1) (3)      none             30.7 pA        33.4 pA   27.2 pA    extracted
+model_agreement           at most 1 %      0.030 %        0.030 %   0.031 %    model
+model_drift (3)           at most 3 %      0.93 %         0.98 %    0.88 %     model
 core_area (1)             none             14,439 um2                          layout
 biasgen_area (1)          none             22,427 um2                          layout
-temp_drift_extracted (5)  at most 3 %      1.08 %         1.19 %    0.99 %     extracted
-========================  ===============  =============  ========  =========  =========
+========================  ===============  =============  ========  =========  ==========
 
-(1) A stretch row, printed and gating nothing. temp_drift_typical and
-supply_sensitivity miss their limits.
+(1) A stretch row, printed and gating nothing. supply_sensitivity misses
+its limit.
 
-(2) Missed in four of its twelve cases (ramps of 1 us and 1 ms to 1.62 and
-1.98 V) after three recorded attempts, and listed in signoff/pending. The
-worst case is ff_hot with the 1 us ramp to 1.62 V.
+(2) The worst of the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with
+ctrl held low until the rail reaches 1.62 V. The 150 us target of the
+start-up design is missed in five of the twelve cases (Design notes,
+Start-up as a timeline).
 
 (3) A row of the project's own configuration, not of the specification.
-phase_margin_release is the loop at the level where the start-up hands
-over, output_noise is the rms current noise of iout1 over 0.5 to 100 Hz from
-.noise, and model_drift is the box-method drift of the fitted model over
-0 to 70 C in 1 C steps.
+startup_dead is the longest spell after the rail reaches 1.62 V with every
+output below 10 nA, startup_peak the highest output current over the run,
+disturb_rearm_step is 1 if the start-up re-arms under the step from 1.62 to
+1.98 V, output_noise is the rms current noise of iout1 over 0.5 to 100 Hz
+from .noise, and model_drift is the box-method drift of the fitted model
+over 0 to 70 C in 1 C steps.
 
-(4) sigma/mean of 30 fixed-seed mismatch samples at tt.
+(4) Own rows: the loop at the hand-over state and near 80 nA, below the
+lowest current after the hand-over. At ss_cold the bench's operating point
+falls onto the dead core under signoff and gives no figure, and both rows
+are listed in signoff/pending.
 
-(5) The drift row of each drawn block's own configuration, with that block
-extracted and the other four blocks as schematics. Both configurations give
-the same figures.
+(5) Own row, missed after the dip to 0.9 V for 20 us and listed in
+signoff/pending. The other events (dip to 1.2 V for 5 us, a move to
+1.62 V, a step to 1.98 V and back) recover within 33 to 63 us.
 
-DRC and LVS of the core and the bias generator pass in run A. Each planted
-fault is caught there: swapped amplifier inputs fail iout_typical
-(118.1 nA), MD2 fed from five pg units instead of twenty fails model_drift
-(4.61 to 5.19 % over the corners), and an MR unit dropped from the core
-layout fails LVS.
+(6) sigma/mean of 30 fixed-seed mismatch samples at tt.
+
+DRC and LVS of the core and the bias generator pass in run C. Each planted
+fault is caught there: swapped amplifier inputs fail iout_typical, MD2 fed
+from five pg units instead of twenty fails model_drift, and an MR unit
+dropped from the core layout fails LVS. In run A, on the first release's
+circuit, the first two read 118.1 nA and 4.61 to 5.19 %.
 
 Typical curves
 --------------
 
-The plots below are drawn by doc/plots.py (``make plots``) from what run A
+The plots below are drawn by doc/plots.py (``make plots``) from what run C
 wrote under build/signoff/azuref/spec, and each one names that run. They
 show iout1, because the three outputs agree to the printed digits at the
 nominal sample. The layout pictures are drawn by doc/layout_png.py from the
@@ -155,7 +168,9 @@ GDS files that ``make layout`` writes.
 
    Start-up at tt with the 1 us ramp to 1.62 and 1.98 V, from the startup
    bench. The dashed traces are its second copy, whose ctrl is held low
-   until the rail reaches 1.62 V.
+   until the rail reaches 1.62 V. The core runs near nominal current while
+   the start-up holds it, and the amplifier takes over 50 to 65 us after the
+   rail is up.
 
 .. figure:: plots/startup_1m.png
 
@@ -181,11 +196,11 @@ GDS files that ``make layout`` writes.
 
 .. figure:: azuref_core_layout.png
 
-   azuref_core, 14,439 um2 (its bounding box in run A).
+   azuref_core, 14,439 um2 (its bounding box in run C).
 
 .. figure:: azuref_biasgen_layout.png
 
-   azuref_biasgen, 22,427 um2 (its bounding box in run A).
+   azuref_biasgen, 22,427 um2 (its bounding box in run C).
 
 Output current noise
 --------------------
@@ -194,12 +209,14 @@ azuref is not clocked, so ngspice's .noise gives its output noise directly.
 The noise bench (benches/noise.spice) runs .noise on the whole reference at
 its working operating point, which the deck checks, and reads the current
 into the tail load of iout1 through a noiseless current-controlled source.
-These .noise figures are from run A:
+The rms figures below are from run C. The densities are from run A, the
+sign-off run of the first release (commit ea6b77c), whose core, bias
+generator and amplifier loop are unchanged, and were not read again:
 
 =======================================  ============  ============  ============
 Figure                                   tt            ss_cold       ff_hot
 =======================================  ============  ============  ============
-rms noise, 0.5 to 100 Hz                 30.6 pA       33.2 pA       27.1 pA
+rms noise, 0.5 to 100 Hz                 30.7 pA       33.4 pA       27.2 pA
 relative to the output current           306 ppm       335 ppm       265 ppm
 density at 1 Hz                          11.1 pA/rtHz  12.1 pA/rtHz  9.8 pA/rtHz
 density at 100 Hz                        1.88 pA/rtHz  2.02 pA/rtHz  1.70 pA/rtHz
@@ -250,7 +267,9 @@ bench runs at 10, 35 and 60 C, which the fit does not use. The fitted card
 of each corner is written by every sign-off run to
 build/signoff/azuref/spec/model/CORNER/azuref_fit.model.
 
-The cards of run A hold these values:
+The cards below are from run A on the first release's circuit. Every
+sign-off run writes the present cards, and run C's fits give the
+model_agreement and model_drift figures in the table above:
 
 ==========  ==========  ==========  ==========  ==========================================
 Parameter   tt          ss_cold     ff_hot      Meaning
@@ -289,7 +308,8 @@ model at the three corners (the ``model`` bench through ``signoff sim``),
 then runs each corner's model over 0 to 70 C in 1 C steps and 1.62 to
 1.98 V in 10 mV steps at all eight codes, and under 1 to 100 mVpp of 10 MHz
 square ripple at the corner's own temperature and supply. Run B is
-``make model-sweep`` on commit ea6b77c on 2026-12-24 (4 min 22 s), and its
+``make model-sweep`` on commit ea6b77c, the first release's circuit, not
+rerun for the present start-up, on 2026-12-24 (4 min 22 s), and its
 fits equal those of run A to six digits:
 
 ===============================================  ========  ========  ========
@@ -345,10 +365,16 @@ so allow 300 us after a code change before you measure.
 Power-up and decoupling
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The reference starts on its own from a supply ramp of 1 us to 1 ms. Allow
-250 us after vdd reaches 1.62 V before you rely on the outputs: the
-startup_settle row misses its 200 us limit by up to 6.4 us in four of its
-twelve cases. The reference draws about 2.1 uA in all, outputs included.
+The reference starts on its own from a supply ramp of 1 us to 1 ms. Every
+output passes 10 nA within 10 us of vdd reaching 1.62 V, stays below 200 nA,
+and settles within 1 % in 200 us at every corner (rows startup_dead,
+startup_peak and startup_settle). Allow 200 us before you rely on the
+outputs. The start-up arms on the ramp, pulls the core to about nominal
+current while it charges the bias generator, and then hands over to the
+amplifier in two timed steps. During the first 50 to 75 us it draws 4 to
+6 uA from vdd at tt, and the reference then settles to about 2.2 uA in all,
+outputs included. A supply dip to 0.9 V for 20 us does not re-arm the
+start-up, and the outputs come back within 1 % in about 155 us.
 Every bench feeds it through 10 ohm with no decoupling capacitor, and every
 row above is measured that way. Supply ripple moves the mean output current.
 The ripple_shift row is the shift for 50 mVpp of square ripple at 10 MHz

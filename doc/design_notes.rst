@@ -346,28 +346,47 @@ Glitches from the cascode pull-down.
   level hq only while boosting. hq is zero during the ramp, and casdown
   falls over about 1 us through a 0.1 uA device into 0.2 pF.
 
-Second operating point in the loop bench.
+Operating points of the hand-over loop.
   The loop row at the release current bisected the amplifier's input
   offset until ctrl sat at its held level. With the new start-up the
   bisection found a 290 nA operating point at ss_cold and read 25.6
-  degrees. The bench now applies the held vb - va as the offset, which is
-  the amplifier's input at the hand-over, and leaves hold to the start-up
-  for the free loop, so the dead core is no longer a DC solution.
+  degrees. The hand-over state is now set by applying the held vb - va as
+  the amplifier's input offset, which is its input at the hand-over, in a
+  bench of its own (``handover``), so that its operating points cannot void
+  the nominal loop row. At ss_cold the free-loop operating point after the
+  held one still falls onto the dead core under signoff. Leaving hold to
+  the start-up in DC, reordering the operating points and more nodesets
+  each fixed one corner and broke another. A scratch ngspice copy of the
+  deck that first solves and sweeps the loop at zero offset reads 83.5
+  degrees at 105.0 nA and 87.4 degrees at 80.0 nA at ss_cold, but the same
+  change under signoff did not, so rows phase_margin_release and
+  phase_margin_low stay in signoff/pending for ss_cold.
 
-In ``signoff sim signoff/azuref.toml disturb startup --corner
-tt,ss_cold,ff_hot --samples 0`` on the present circuit (commit 4e84440's
-netlists) row startup_settle reads 99.4 to 174.7 us at tt, 138.4 to
-191.9 us at ss_cold and 112.3 to 193.1 us at ff_hot, startup_dead at most
-9.14 us (ss_cold, 1 us ramp to 1.62 V) and startup_peak at most 189.8 nA
-(ss_cold, 1 us ramp to 1.98 V). The 150 us target is met in 7 of the 12
-cases and missed with the 1 us ramp to 1.98 V at tt and ss_cold, with both
-ramps to 1.98 V at ss_cold, and with the 1 us ramp to 1.62 V at ff_hot.
-The cause is the held current, which the hold reference sets at up to 1.3
-times nominal at 1.98 V and about 0.85 times at ff_hot with 1.62 V. The
-slow closed-loop mode (about 42 us) then needs three to four time
-constants from the hand-over. Reaching 150 us everywhere needs a held
-current within about 10 % of nominal at every corner and supply, which
-neither the V_GS-referenced hold nor the self-biased one gives.
+Slow 1 ms ramps.
+  The startup bench with the 1 ms ramp to 1.98 V at ff_hot ran for more
+  than 14 CPU minutes in a CI run. In a scratch deck the ramp to 1.62 V
+  took 163,000 Newton iterations against 37,500 with the first release's
+  start-up, 125,000 of them while the rail passed 0.4 to 0.73 V. Taking
+  out single parts of the start-up did not help. A hold feed of three
+  narrow long pfets did: four units of W 0.8 um with the same current take
+  45,000 iterations and give the same figures within 4 us of settling.
+
+In ``signoff sim signoff/azuref.toml startup disturb --corner
+tt,ss_cold,ff_hot --samples 0`` on commit 8aa6697's start-up (before the
+casdown clamp at release, which acts only once casdown is near zero) row
+startup_settle reads 95.6 to 174.2 us at tt, 135.3 to 192.0 us at ss_cold
+and 111.9 to 196.7 us at ff_hot, startup_dead at most 9.74 us (ss_cold,
+1 us ramp to 1.62 V) and startup_peak at most 188.1 nA (ss_cold, 1 us ramp
+to 1.98 V). The sign-off figures are in the README, Results. The 150 us
+target is missed with the 1 us ramp to 1.98 V at tt and ss_cold, with both
+ramps to 1.98 V at ss_cold, and with the 1 us ramp to 1.62 V at ff_hot,
+after the three recorded attempts above. The cause is the held current,
+which the hold reference sets at up to 1.3 times nominal at 1.98 V and
+about 0.85 times at ff_hot with 1.62 V. The slow closed-loop mode (about
+42 us) then needs three to four time constants from the hand-over.
+Reaching 150 us everywhere needs a held current within about 10 % of
+nominal at every corner and supply, which neither the V_GS-referenced hold
+nor the self-biased one gives.
 
 The disturbance bench shows no re-arm under any event. After the dip to
 0.9 V for 20 us the core comes back on its slow mode in 152.6 us at tt,
@@ -376,21 +395,140 @@ disturb_recover stays in signoff/pending with these figures. The other
 events recover within 33 to 63 us.
 
 Loop figures with the new start-up, from ``signoff sim
-signoff/azuref.toml loop --corner tt,ss_cold,ff_hot --samples 0``: 77.5,
-84.7 and 62.3 degrees at nominal; 68.4 degrees at 120.5 nA, 83.4 degrees
-at 105.7 nA and 55.7 degrees at 113.4 nA at the hand-over; 83.7, 87.4 and
-73.0 degrees at the low point (80.0, 80.0 and 77.7 nA).
+signoff/azuref.toml loop handover --corner tt,ss_cold,ff_hot --samples 0``
+on commit 8aa6697: 77.5, 84.7 and 62.4 degrees at nominal; 69.1 degrees at
+118.9 nA (tt) and 57.0 degrees at 111.1 nA (ff_hot) at the hand-over;
+83.7 and 75.3 degrees near 80 nA.
 
-The startup bench with the 1 ms ramp to 1.62 V at ff_hot now takes about
-four times as many Newton iterations as before (163,000 against 37,500 in
-a scratch deck with one copy), most of them while the rail passes 0.6 V,
-where an output carrying 30 pA changes the sign of its slope every few
-steps. Taking out single parts of the start-up (follower, pair, timers,
-clamp detector, wire loads) did not remove it. It costs CI time, not a
-figure.
+Other rows before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The new start-up, the amplifier running from power-up, the faster cascode
+bias and the estimated wire loads moved the other rows as below, run A
+(commit ea6b77c, the first release) against run C (commit 8aa6697), both
+``signoff run signoff/azuref.toml`` in ``.ci/run`` on a fresh clone. No row
+lost more than a tenth of its margin. The largest losses are supply_current
+(0.33 uA of margin left from 0.36 uA, 8 %) and iout_typical (4.50 nA to
+the upper limit from 4.79 nA, 6 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, worst corner
+     - Run A
+     - Run C
+   * - iout_typical, tt
+     - 100.21 nA
+     - 100.50 nA
+   * - iout_trimmed, ff_hot
+     - 2.23 %
+     - 2.04 %
+   * - temp_drift, ss_cold
+     - 1.19 %
+     - 1.00 %
+   * - line_regulation, ff_hot
+     - 0.073 %
+     - 0.076 %
+   * - supply_current, tt
+     - 2.14 uA
+     - 2.17 uA
+   * - ripple_shift, worst
+     - 0.27 %
+     - 0.22 %
+   * - phase_margin, ff_hot
+     - 62.9 deg
+     - 62.4 deg
+   * - mismatch_out1 to 3, tt
+     - 0.032
+     - 0.024
+   * - model_agreement, ff_hot
+     - 0.031 %
+     - 0.031 %
+   * - model_drift, ss_cold
+     - 1.17 %
+     - 0.98 %
+
+Start-up with mismatch
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make startup-mismatch`` runs the startup bench with 10 fixed-seed
+mismatch samples at ss_cold and ff_hot with the 1 us ramp, outside CI. The
+samples run at each corner's own supply, 1.62 V at ss_cold and 1.98 V at
+ff_hot, so the two worst nominal cases (ss_cold at 1.98 V, ff_hot at
+1.62 V) were not sampled. Figures from the run on commit 8aa6697, free and
+held starts, worst output:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ss_cold settle
+     - ss_cold dead time
+     - ff_hot settle
+     - ff_hot peak
+   * - 1
+     - 171.6 us
+     - 9.71 us
+     - 146.4 us
+     - 162.3 nA
+   * - 2
+     - 128.7 us
+     - 10.11 us
+     - 112.5 us
+     - 151.6 nA
+   * - 3
+     - 138.2 us
+     - 10.05 us
+     - 111.0 us
+     - 157.9 nA
+   * - 4
+     - 155.3 us
+     - 9.85 us
+     - 105.8 us
+     - 151.9 nA
+   * - 5
+     - 162.3 us
+     - 10.08 us
+     - 106.8 us
+     - 146.1 nA
+   * - 6
+     - 168.5 us
+     - 9.75 us
+     - 146.0 us
+     - 159.0 nA
+   * - 7
+     - 133.4 us
+     - 9.85 us
+     - 110.5 us
+     - 153.3 nA
+   * - 8
+     - 166.3 us
+     - 9.78 us
+     - 145.0 us
+     - 161.1 nA
+   * - 9
+     - 131.4 us
+     - 10.05 us
+     - 109.7 us
+     - 153.3 nA
+   * - 10
+     - 165.0 us
+     - 9.50 us
+     - 146.0 us
+     - 162.5 nA
+
+Every sample settles within 200 us, and 6 of the 10 ss_cold samples miss
+the 150 us target. Four ss_cold samples (2, 3, 5 and 9) miss the 10 us
+dead-time limit by up to 0.11 us: the dead time there is the pg fall and the
+cascode gate at the slowest corner, with no margin left. At ff_hot the dead
+time stays below 4.6 us and the peak below 163 nA.
 
 Crossings
 ---------
+
+The crossings below were run on the first release's start-up.
+``make crossings`` has not been rerun with the present start-up, so this
+section does not describe it.
 
 ``make crossings`` runs the op, loop and startup benches once at the
 crossings of the specification's ranges, with the core and the bias

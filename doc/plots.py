@@ -107,6 +107,10 @@ def plot_startup(spec, out, run, ramp, label):
     rail.set(title=f"Start-up at tt, {label} supply ramp", ylabel="vdd (V)")
     if ramp == "1u":
         current.set_xlim(0, 400)
+
+    # Clip the axis to the bias range, because displacement current during the
+    # 1 us ramp reaches about -1 uA for a few ns and would flatten the plot.
+    current.set_ylim(-10, 220)
     current.set(xlabel="Time (us)", ylabel="iout1 (nA)")
     for axes in (rail, current):
         axes.grid(alpha=0.3)

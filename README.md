@@ -25,36 +25,42 @@ doc/datasheet.rst is the user guide: pins, operating conditions, every figure at
 
 ## Results
 
-The figures below come from the three sign-off runs that `.ci/run` made through `make test` on a fresh clone of commit ea6b77c with an empty HOME on 2026-12-24: `signoff run signoff/azuref.toml` (every row of the specification on the whole reference), `signoff run signoff/azuref_core.toml` and `signoff run signoff/azuref_biasgen.toml` (one drawn block each). In the first, the core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics; signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V; ss_cold is ss, 0 C, 1.62 V with high R and C; ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows take the worst of the 1 us and 1 ms ramps to 1.62 and 1.98 V.
+The figures below come from the sign-off run of signoff/azuref.toml that `.ci/run` made through `make test` on a fresh clone of commit 8aa6697 with an empty HOME on 2026-12-25 (run C). The core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics with estimated wire loads; signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V; ss_cold is ss, 0 C, 1.62 V with high R and C; ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows cover the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with ctrl held low until the rail reaches 1.62 V. Run C gives no figure for the two hand-over rows at ss_cold, so their tt and ff_hot figures are from `signoff sim signoff/azuref.toml loop handover --corner tt,ss_cold,ff_hot --samples 0` on the same commit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| iout_typical | 95 to 105 nA | 100.21 nA | | | core and bias generator extracted | met |
-| iout_trimmed | at most 5 % | 0.21 % | 0.94 % | 2.23 % | core and bias generator extracted | met |
-| temp_drift | at most 3 % | 1.08 % | 1.19 % | 0.99 % | core and bias generator extracted | met |
-| temp_drift_typical (stretch) | at most 1 % | 1.08 % | | | core and bias generator extracted | missed, gates nothing |
-| line_regulation | at most 1 % | 0.053 % | 0.024 % | 0.073 % | core and bias generator extracted | met |
-| supply_current | at most 2.5 uA | 2.14 uA | | | core and bias generator extracted | met |
-| ripple_shift | at most 2 % | 0.27 % | 0.18 % | 0.16 % | core and bias generator extracted | met |
-| supply_sensitivity (stretch) | at most 10 %/V | 85.8 %/V | 97.7 %/V | 74.0 %/V | core and bias generator extracted | missed, gates nothing |
-| startup_settle | at most 200 us | 183.7 to 188.1 us | 191.7 to 204.6 us | 187.7 to 206.4 us | core and bias generator extracted | missed, in signoff/pending |
-| startup_alive | at least 50 nA | 100.16 nA | 99.05 nA | 102.22 nA | core and bias generator extracted | met |
-| phase_margin | at least 45 deg | 78.0 deg at 8.6 kHz | 85.2 deg at 6.9 kHz | 62.9 deg at 11.5 kHz | core and bias generator extracted | met |
-| phase_margin_release (own row) | at least 45 deg | 65.9 deg at 14.0 kHz, 126 nA | 81.1 deg at 9.5 kHz, 115 nA | 55.5 deg at 14.2 kHz, 114 nA | core and bias generator extracted | met |
-| mismatch_out1 to 3 | sigma/mean at most 0.05 | 0.032, 0.031, 0.031 | | | core and bias generator extracted, 30 samples | met |
+| iout_typical | 95 to 105 nA | 100.50 nA |  |  | core and bias generator extracted | met |
+| iout_trimmed | at most 5 % | 0.51 % | 0.51 % | 2.04 % | core and bias generator extracted | met |
+| temp_drift | at most 3 % | 0.95 % | 1.00 % | 0.90 % | core and bias generator extracted | met |
+| temp_drift_typical (stretch) | at most 1 % | 0.95 % |  |  | core and bias generator extracted | met, gates nothing |
+| line_regulation | at most 1 % | 0.059 % | 0.016 % | 0.076 % | core and bias generator extracted | met |
+| supply_current | at most 2.5 uA | 2.17 uA |  |  | core and bias generator extracted | met |
+| ripple_shift | at most 2 % | 0.068 % | 0.222 % | 0.002 % | core and bias generator extracted | met |
+| supply_sensitivity (stretch) | at most 10 %/V | 87.1 %/V | 268.1 %/V | 76.0 %/V | core and bias generator extracted | missed, gates nothing |
+| startup_settle | at most 200 us | 95.6 to 174.2 us | 135.3 to 192.0 us | 111.9 to 196.7 us | core and bias generator extracted | met |
+| startup_alive | at least 50 nA | 100.46 to 100.52 nA | 99.47 to 99.48 nA | 102.43 to 102.50 nA | core and bias generator extracted | met |
+| startup_dead (own row) | at most 10 us | 0.00 to 7.25 us | 0.00 to 9.74 us | 0.00 to 6.79 us | core and bias generator extracted | met |
+| startup_peak (own row) | at most 200 nA | 119.8 to 176.9 nA | 120.0 to 188.1 nA | 110.5 to 152.0 nA | core and bias generator extracted | met |
+| phase_margin | at least 45 deg | 77.5 deg | 84.7 deg | 62.4 deg | core and bias generator extracted | met |
+| phase_margin_release (own row) | at least 45 deg | 69.1 deg, 118.9 nA | no figure | 57.0 deg, 111.1 nA | core and bias generator extracted | met at tt and ff_hot, no figure at ss_cold, in signoff/pending |
+| phase_margin_low (own row) | at least 45 deg | 83.7 deg | no figure | 75.3 deg | core and bias generator extracted | met at tt and ff_hot, no figure at ss_cold, in signoff/pending |
+| disturb_recover (own row) | at most 150 us | 33.0 to 152.6 us | 0.0 to 154.6 us | 38.3 to 157.6 us | core and bias generator extracted | missed after the 0.9 V dip, in signoff/pending |
+| disturb_rearm_step (own row) | 0 | 0 | 0 | 0 | core and bias generator extracted | met |
+| mismatch_out1 to 3 | sigma/mean at most 0.05 | 0.024, 0.024, 0.024 | | | core and bias generator extracted, 30 samples | met |
 | trim_monotonic | 1 | 1 | 1 | 1 | core and bias generator extracted | met |
-| trim_range (stretch) | no limit | 28.3 % | 28.3 % | 28.0 % | core and bias generator extracted | measured |
-| trim_step (stretch) | no limit | 4.05 % | 4.09 % | 4.38 % | core and bias generator extracted | measured |
+| trim_range (stretch) | no limit | 28.3 % | 28.3 % | 27.9 % | core and bias generator extracted | measured |
+| trim_step (stretch) | no limit | 4.06 % | 4.08 % | 4.40 % | core and bias generator extracted | measured |
 | core_area (stretch) | no limit | 14,439 um2 | | | layout | measured |
 | biasgen_area (stretch) | no limit | 22,427 um2 | | | layout | measured |
-| output_noise (own row, stretch) | no limit | 30.6 pA | 33.2 pA | 27.1 pA | core and bias generator extracted | measured, rms over 0.5 to 100 Hz from .noise |
-| model_agreement | at most 1 % | 0.030 % | 0.029 % | 0.031 % | Verilog-A model against extracted | met |
-| model_drift (own row) | at most 3 % | 1.06 % | 1.17 % | 0.96 % | Verilog-A model | met |
-| temp_drift_extracted, core run | at most 3 % | 1.08 % | 1.19 % | 0.99 % | core extracted, other blocks schematic | met |
-| temp_drift_extracted, bias generator run | at most 3 % | 1.08 % | 1.19 % | 0.99 % | bias generator extracted, other blocks schematic | met |
+| output_noise (own row, stretch) | no limit | 30.7 pA | 33.4 pA | 27.2 pA | core and bias generator extracted | measured, rms over 0.5 to 100 Hz from .noise |
+| model_agreement | at most 1 % | 0.030 % | 0.030 % | 0.031 % | Verilog-A model against extracted | met |
+| model_drift (own row) | at most 3 % | 0.93 % | 0.98 % | 0.88 % | Verilog-A model | met |
+| temp_drift_extracted, core and bias generator runs | at most 3 % | see the drawn-block configurations | | | one block extracted, other blocks schematic | met in the runs of commit ac06eeb, rerun by CI |
 | DRC and LVS, core and bias generator | zero errors, match | pass | | | layout | met |
 
-Faults: the swapped amplifier inputs fail iout_typical (118.1 nA), MD2 fed from five pg units instead of twenty fails model_drift (4.61 to 5.19 %), and the dropped MR unit fails LVS, in the same runs. startup_settle is missed in four of its twelve cases after three recorded attempts (Design notes, Failures and fixes) and stays in signoff/pending with these figures. The crossings of the ranges, outside CI, are in the Design notes, section Crossings. In the sign-off run, signoff notes that one operating point of the loop bench converged only by ngspice's transient fallback: it is one of the 14 bisection steps at ss_cold that look for the held ctrl level; the final operating point there converged by gmin stepping and carries 115 nA.
+No release has been cut. signoff/pending holds three rows: disturb_recover misses 150 us after the dip to 0.9 V for 20 us (152.6 to 157.6 us), and at ss_cold the handover bench's operating point after the held one falls onto the dead core under signoff, so phase_margin_release and phase_margin_low give no figure there (a scratch copy of the deck reads 83.5 and 87.4 degrees). `signoff run signoff/azuref.toml` therefore ends in SIGNOFF OPEN, and `signoff run --release` fails. The start-up settles within the specification's 200 us everywhere but misses the 150 us target in five of its twelve cases after three recorded attempts (Design notes, Start-up as a timeline). The supply_sensitivity stretch row reads 268 %/V at ss_cold in run C.
+
+Faults: the swapped amplifier inputs fail iout_typical, MD2 fed from five pg units instead of twenty fails model_drift, and the dropped MR unit fails LVS, each in the faults check of the same run. The crossings of the ranges in the Design notes were run on the first release's start-up and have not been rerun.
 
 ## Pins
 
