@@ -155,13 +155,15 @@ plan added the two R cases.
        boost, a state the transient never reached.
      - medium
      - With the new start-up the hand-over happens from exactly that held
-       state, with the amplifier already running. The loop bench applies
-       the held vb - va as the amplifier's input offset, which is its
-       input at the hand-over, and a second operating point near 80 nA
+       state, with the amplifier already running. The handover bench
+       applies the held vb - va as the amplifier's input offset, which is
+       its input at the hand-over, and a second operating point near 80 nA
        covers the lowest current after the hand-over (82 nA at ff_hot with
        1.62 V in scratch start-up runs).
-     - ``loop`` bench at every corner, rows phase_margin_release and
-       phase_margin_low.
+     - ``handover`` bench, rows phase_margin_release and phase_margin_low:
+       met at tt and ff_hot. At ss_cold the bench's operating point falls
+       onto the dead core under signoff, so both rows stay in
+       signoff/pending.
    * - DR13
      - The amplifier, start-up and mirror schematics carried no estimated
        wire loads.
