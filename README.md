@@ -55,7 +55,8 @@ The figures below come from the sign-off run of signoff/azuref.toml that `.ci/ru
 | output_noise (own row, stretch) | no limit | 30.7 pA | 33.4 pA | 27.2 pA | core and bias generator extracted | measured, rms over 0.5 to 100 Hz from .noise |
 | model_agreement | at most 1 % | 0.030 % | 0.030 % | 0.031 % | Verilog-A model against extracted | met |
 | model_drift (own row) | at most 3 % | 0.93 % | 0.98 % | 0.88 % | Verilog-A model | met |
-| temp_drift_extracted, core and bias generator runs | at most 3 % | see the drawn-block configurations | | | one block extracted, other blocks schematic | met in the runs of commit ac06eeb, rerun by CI |
+| temp_drift_extracted, core run | at most 3 % | 0.95 % | 1.00 % | 0.90 % | core extracted, other blocks schematic | met, SIGNOFF PASS |
+| temp_drift_extracted, bias generator run | at most 3 % | 0.95 % | 1.00 % | 0.90 % | bias generator extracted, other blocks schematic | met, SIGNOFF PASS |
 | DRC and LVS, core and bias generator | zero errors, match | pass | | | layout | met |
 
 No release has been cut. signoff/pending holds three rows: disturb_recover misses 150 us after the dip to 0.9 V for 20 us (152.6 to 157.6 us), and at ss_cold the handover bench's operating point after the held one falls onto the dead core under signoff, so phase_margin_release and phase_margin_low give no figure there (a scratch copy of the deck reads 83.5 and 87.4 degrees). `signoff run signoff/azuref.toml` therefore ends in SIGNOFF OPEN, and `signoff run --release` fails. The start-up settles within the specification's 200 us everywhere but misses the 150 us target in five of its twelve cases after three recorded attempts (Design notes, Start-up as a timeline). The supply_sensitivity stretch row reads 268 %/V at ss_cold in run C.
@@ -111,4 +112,4 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 
 Nothing in azuref is clocked and it contains no synthesised logic, so the logic items of the sign-off (Icarus reset test, the OpenROAD flow and a logic fault) do not apply.
 
-`.ci/run` on a fresh clone of ea6b77c with an empty HOME took 18 min 31 s of wall time on 2026-12-24 on an 8-core machine, of which `make test` took 1,110 s. The longest parts are the spec check of signoff/azuref.toml (532 s) and its faults check (212 s), which reruns the model bench at three corners under the MD2 fault.
+`.ci/run` on a fresh clone of 8aa6697 with an empty HOME passed on 2026-12-25 on an 8-core machine; `make test` took 3,049 s, of which the first 28 minutes ran beside `make startup-mismatch` on the same machine. The spec check of signoff/azuref.toml took 1,222 s and its faults check 656 s, and the drift run of each drawn-block configuration took about 680 s. That is over the 30 minutes that CI aims at. Each temp run (15 power-up transients of 1.4 ms) now takes about 11 minutes, against a few minutes for the first release; the cause is not found yet. The 1 ms start-up runs were brought back from over 14 CPU minutes by the four-unit hold feed (Design notes, Start-up as a timeline).
