@@ -19,10 +19,10 @@ xload1 load1 0 azuref_tail_load
 xload2 load2 0 azuref_tail_load
 xload3 load3 0 azuref_tail_load
 
-* offset on the amplifier input, which moves the operating current
+* amplifier input, kept at zero offset as in the handover bench
 voffset vasense va dc 0
 
-* start-up hold, forced through 10 ohm for the held operating point only
+* start-up hold, forced low through 10 ohm
 vforce forcesrc 0 dc 0
 rforce forcesrc hold 10
 
