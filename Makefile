@@ -2,6 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+CORES ?= $(shell nproc)
 BENCHES := op trim temp line ripple psr startup disturb loop handover noise
 
 PDK_ROOT ?= /opt/pdk
@@ -30,10 +31,21 @@ build/layout/%.gds: layout/%.tcl
 pytest:
 	python3 -m pytest -q tests
 
+# The drawn-block configurations run beside the whole reference on two cores
+# each, because the whole reference's start-up and model benches leave cores
+# idle near their end. Each log is printed once its run is over.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/ci
+	@pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in azuref) cores=$(CORES) ;; *) cores=2 ;; esac; \
+	  echo "signoff run $$config -j $$cores, started $$(date +%T)"; \
+	  signoff run $$config -j $$cores > build/ci/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; set -- $$pids; for config in $(CONFIGS); do \
+	  wait $$1 || status=1; shift; \
+	  echo "signoff run $$config, done $$(date +%T)"; \
+	  cat build/ci/$$(basename $$config .toml).log; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

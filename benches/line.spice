@@ -3,9 +3,8 @@ azuref line regulation
 .include benches/tail_load.spice
 .options method=gear reltol=1e-4
 
-* power up at the corner supply, then ramp slowly from just below 1.62 V to just
-* above 1.98 V, so the pin covers the range after the 10 ohm drop
-vsup vsrc 0 pwl(0 0 10u {vdd} 0.6m {vdd} 0.8m 1.615 1m 1.615 5m 1.985)
+* supply through its source impedance, powered up for the settled state
+vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup vsrc vdd 10
 
 * trim code 4
@@ -22,39 +21,40 @@ xload1 load1 0 azuref_tail_load
 xload2 load2 0 azuref_tail_load
 xload3 load3 0 azuref_tail_load
 
+* settled state at the corner supply, because a dead core is also a solution
+.include benches/settled.spice
+.include benches/powerup.spice
+
 .control
+op
+.endc
+.include benches/powerup_check.spice
+
+.csparam vsupply={vdd}
+.control
+* Move the levels that follow the rail down to the first point of the sweep,
+* which starts just below 1.62 V so that the pin covers the range after the
+* 10 ohm drop. Each later point starts from the one before it.
+let shift = vsupply - 1.615
+let level = vsupply - shift
+alterparam set_rail = $&level
+let level = v(xdut.pg) - shift
+alterparam set_pg = $&level
+let level = v(xdut.xmirror.cascode_gate) - shift
+alterparam set_cascode = $&level
+let level = v(xdut.xstart.hm) - shift
+alterparam set_hm = $&level
+reset
+dc vsup 1.615 1.985 0.01
+
+* write one row per supply point, taken at the pin
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vmeas1) i(vmeas2) i(vmeas3)
-tran 2u 5m
-
-* sample the 4 ms ramp, 37 points at 10 mV steps of the source
-let stamps = 1m + 4m*vector(37)/36
-let supply = vector(37)
-let sample1 = vector(37)
-let sample2 = vector(37)
-let sample3 = vector(37)
-let k = 0
-while k < 37
-  let at = stamps[k]
-  meas tran p0 find v(vdd) at=$&at
-  meas tran p1 find i(vmeas1) at=$&at
-  meas tran p2 find i(vmeas2) at=$&at
-  meas tran p3 find i(vmeas3) at=$&at
-  let supply[k] = p0
-  let sample1[k] = p1
-  let sample2[k] = p2
-  let sample3[k] = p3
-  let k = k + 1
-end
-
-* write one row per supply point
-setplot new
-let vdd = tran1.supply
-let i1 = tran1.sample1
-let i2 = tran1.sample2
-let i3 = tran1.sample3
+let i1 = i(vmeas1)
+let i2 = i(vmeas2)
+let i3 = i(vmeas3)
+let idd = -i(vsup)
 setscale vdd
-wrdata line.dat i1 i2 i3
+wrdata line.dat i1 i2 i3 idd
 .endc
 .end

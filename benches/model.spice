@@ -5,9 +5,9 @@ azuref Verilog-A model
 .param ripple_pp = 50m
 .csparam level = {vdd}
 
-* supply through its source impedance, square ripple at 10 MHz from 1 ms
+* supply through its source impedance, square ripple at 10 MHz from 0.5 ms
 vsup vsrc vmid dc {vdd}
-vripple vmid 0 pulse(0 {ripple_pp} 1m 1n 1n 49n 100n)
+vripple vmid 0 pulse(0 {ripple_pp} 0.5m 1n 1n 49n 100n)
 rsup vsrc vdd 10
 
 * trim code 4 through 1 kohm
@@ -77,7 +77,7 @@ alter vcode0 dc = 0
 alter vcode1 dc = 0
 let high = const.level
 alter vcode2 dc = $&high
-tran 0.5u 1.1m 0.9m
+tran 0.5u 0.6m 0.4m
 let i1 = i(vmeas1)
 let i2 = i(vmeas2)
 let i3 = i(vmeas3)

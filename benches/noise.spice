@@ -3,9 +3,9 @@ azuref output current noise
 .include benches/tail_load.spice
 .options method=gear reltol=1e-4
 
-* supply through its source impedance, with the ac value that .noise needs
-* on the source its input noise is referred to
-vsup vsrc 0 dc {vdd} ac 1
+* supply through its source impedance, powered up for the settled state, with
+* the ac value that .noise needs on the source its input noise is referred to
+vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
 rsup vsrc vdd 10
 
 * trim code 4
@@ -26,8 +26,14 @@ xload3 load3 0 azuref_tail_load
 * current into load 1 turns the voltage noise at sense into its current noise.
 hsense sense 0 vmeas1 1
 
-* start near the conducting state, because a dead core is also a solution
-.nodeset v(xdut.pg)=0.9 v(xdut.ctrl)=0.49 v(xdut.va)=0.45 v(xdut.vb)=0.45 v(xdut.vbias)=1.04 v(xdut.hold)=0
+* settled state, because a dead core is also a solution
+.include benches/settled.spice
+.include benches/powerup.spice
+
+.control
+op
+.endc
+.include benches/powerup_check.spice
 
 .control
 set wr_singlescale
@@ -64,12 +70,12 @@ end
 let rms = onoise_total
 
 * print the figures
-let iout_na = iout_band*1e9
+let band_iout_na = iout_band*1e9
 let noise_rms_pa = rms*1e12
 let noise_rms_ppm = rms/iout_band*1e6
 let noise_1hz_fa = noise1.onoise_spectrum[20]*1e15
 let noise_100hz_fa = noise1.onoise_spectrum[60]*1e15
-echo "iout_na = $&iout_na"
+echo "band_iout_na = $&band_iout_na"
 echo "noise_rms_pa = $&noise_rms_pa"
 echo "noise_rms_ppm = $&noise_rms_ppm"
 echo "noise_1hz_fa = $&noise_1hz_fa"

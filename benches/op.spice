@@ -1,7 +1,10 @@
 azuref operating point
 .include spice/azuref.spice
 .include benches/tail_load.spice
-.options method=gear reltol=1e-4
+* abstol 1 fA as in the start-up bench, because with the default 1 pA the
+* power-up at ff_hot spends 17 Newton iterations a time point while the rail
+* is low, and takes 94 s instead of 57 s
+.options method=gear reltol=1e-4 abstol=1e-15
 
 * supply through its source impedance
 vsup vsrc 0 pwl(0 0 10u {vdd})
@@ -23,14 +26,16 @@ xload3 load3 0 azuref_tail_load
 
 .control
 save i(vmeas1) i(vmeas2) i(vmeas3) i(vsup)
-tran 0.5u 1.4m
+tran 0.5u 0.6m
 
-* average the last 200 us, and the 200 us before it for the settling check
-meas tran iout1 avg i(vmeas1) from=1.2m to=1.4m
-meas tran iout2 avg i(vmeas2) from=1.2m to=1.4m
-meas tran iout3 avg i(vmeas3) from=1.2m to=1.4m
-meas tran isup avg i(vsup) from=1.2m to=1.4m
-meas tran early1 avg i(vmeas1) from=1.0m to=1.2m
+* Average the last 100 us, and the 100 us before it for the settling check.
+* The start-up settles within 200 us of the rail, and 300 us later every
+* corner lies within 2 ppm of a 1 ms run.
+meas tran iout1 avg i(vmeas1) from=0.5m to=0.6m
+meas tran iout2 avg i(vmeas2) from=0.5m to=0.6m
+meas tran iout3 avg i(vmeas3) from=0.5m to=0.6m
+meas tran isup avg i(vsup) from=0.5m to=0.6m
+meas tran early1 avg i(vmeas1) from=0.4m to=0.5m
 let iout1_na = iout1*1e9
 let iout2_na = iout2*1e9
 let iout3_na = iout3*1e9

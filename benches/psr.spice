@@ -1,9 +1,11 @@
 azuref supply sensitivity
 .include spice/azuref.spice
 .include benches/tail_load.spice
+.options method=gear reltol=1e-4
 
-* supply through its source impedance, small signal on the source
-vsup vsrc 0 dc {vdd} ac 1
+* supply through its source impedance, powered up for the settled state,
+* small signal on the source
+vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
 rsup vsrc vdd 10
 
 * trim code 4
@@ -20,17 +22,20 @@ xload1 load1 0 azuref_tail_load
 xload2 load2 0 azuref_tail_load
 xload3 load3 0 azuref_tail_load
 
-* Start the operating point near the conducting state, because a dead
-* core is also a solution and .op can land on it.
-.nodeset v(xdut.pg)=0.9 v(xdut.ctrl)=0.49 v(xdut.va)=0.45 v(xdut.vb)=0.45 v(xdut.vbias)=1.04 v(xdut.hold)=0
+* settled state, because a dead core is also a solution
+.include benches/settled.spice
+.include benches/powerup.spice
 
 .control
 op
+.endc
+.include benches/powerup_check.spice
+
+.control
+* sensitivity of each output at 1 MHz
 let dc1 = i(vmeas1)
 let dc2 = i(vmeas2)
 let dc3 = i(vmeas3)
-let dc_na = dc1*1e9
-echo "dc_iout_na = $&dc_na"
 ac lin 1 1meg 1meg
 let s1 = 100*abs(i(vmeas1))/abs(op1.dc1)
 let s2 = 100*abs(i(vmeas2))/abs(op1.dc2)

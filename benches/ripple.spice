@@ -3,9 +3,10 @@ azuref supply ripple
 .include benches/tail_load.spice
 .options method=gear reltol=1e-4
 
-* supply, then 50 mVpp 10 MHz square with 1 ns edges from 1 ms, through 10 ohm
+* supply, then 50 mVpp 10 MHz square with 1 ns edges from 0.5 ms, once the
+* power-up has settled to a few ppm, through 10 ohm
 vsup vsrc vmid pwl(0 0 10u {vdd})
-vripple vmid 0 pulse(0 50m 1m 1n 1n 49n 100n)
+vripple vmid 0 pulse(0 50m 0.5m 1n 1n 49n 100n)
 rsup vsrc vdd 10
 
 * trim code 4
@@ -26,7 +27,7 @@ xload3 load3 0 azuref_tail_load
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vmeas1) i(vmeas2) i(vmeas3)
-tran 0.5u 1.1m 0.9m
+tran 0.5u 0.6m 0.4m
 
 * write the quiet and rippled windows
 let i1 = i(vmeas1)

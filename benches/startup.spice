@@ -6,7 +6,9 @@ azuref start-up
 * 1 ns steps while the rail was at 4 to 30 mV (15 minutes instead of 46 s)
 .options method=gear reltol=1e-4 abstol=1e-15
 .param release={ramp*1.62/vdd}
-.csparam tstop={ramp+1m}
+* The run ends 0.5 ms after the ramp, 300 us after the latest settling, where
+* the output lies within a few ppm of its 1 ms value.
+.csparam tstop={ramp+0.5m}
 
 * one supply ramp feeds both copies through their own 10 ohm
 vsup vsrc 0 pwl(0 0 {ramp} {vdd})

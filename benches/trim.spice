@@ -3,14 +3,14 @@ azuref trim codes
 .include benches/tail_load.spice
 .options method=gear reltol=1e-4
 
-* supply through its source impedance
-vsup vsrc 0 pwl(0 0 10u {vdd})
+* supply through its source impedance, powered up for the settled state
+vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup vsrc vdd 10
 
-* trim pins step through codes 0 to 7, one every 300 us, through 1 kohm
-vcode0 code0 0 pwl(0 0 0.899999m 0 0.9m {vdd} 1.199999m {vdd} 1.2m 0 1.499999m 0 1.5m {vdd} 1.799999m {vdd} 1.8m 0 2.099999m 0 2.1m {vdd} 2.399999m {vdd} 2.4m 0 2.699999m 0 2.7m {vdd})
-vcode1 code1 0 pwl(0 0 1.199999m 0 1.2m {vdd} 1.799999m {vdd} 1.8m 0 2.399999m 0 2.4m {vdd})
-vcode2 code2 0 pwl(0 0 1.799999m 0 1.8m {vdd})
+* trim pins through 1 kohm, code 4 for the power-up
+vcode0 code0 0 dc 0
+vcode1 code1 0 dc 0
+vcode2 code2 0 dc {vdd}
 rtrim0 code0 trim0 1k
 rtrim1 code1 trim1 1k
 rtrim2 code2 trim2 1k
@@ -24,37 +24,46 @@ xload1 load1 0 azuref_tail_load
 xload2 load2 0 azuref_tail_load
 xload3 load3 0 azuref_tail_load
 
-.control
-set wr_singlescale
-set wr_vecnames
-save i(vmeas1) i(vmeas2) i(vmeas3)
-tran 0.5u 3m
+* settled state at code 4, because a dead core is also a solution
+.include benches/settled.spice
+.include benches/powerup.spice
 
-* average the last 100 us of each code
-compose code_end values 0.9m 1.2m 1.5m 1.8m 2.1m 2.4m 2.7m 3m
+.control
+op
+.endc
+.include benches/powerup_check.spice
+
+.csparam level={vdd}
+.control
+* each code from the settled state, since the code moves only the outputs
+setplot const
 let sum1 = vector(8)
 let sum2 = vector(8)
 let sum3 = vector(8)
 let k = 0
-while k < 8
-  let stop = code_end[k]
-  let start = stop - 100u
-  meas tran m1 avg i(vmeas1) from=$&start to=$&stop
-  meas tran m2 avg i(vmeas2) from=$&start to=$&stop
-  meas tran m3 avg i(vmeas3) from=$&start to=$&stop
-  let sum1[k] = m1
-  let sum2[k] = m2
-  let sum3[k] = m3
-  let k = k + 1
+while const.k < 8
+  let bit0 = const.level * (const.k % 2)
+  let bit1 = const.level * (floor(const.k / 2) % 2)
+  let bit2 = const.level * (floor(const.k / 4) % 2)
+  alter vcode0 dc = $&bit0
+  alter vcode1 dc = $&bit1
+  alter vcode2 dc = $&bit2
+  op
+  let const.sum1[const.k] = i(vmeas1)
+  let const.sum2[const.k] = i(vmeas2)
+  let const.sum3[const.k] = i(vmeas3)
+  let const.k = const.k + 1
 end
 
 * write one row per code
 setplot new
 compose code start=0 stop=7 step=1
-let i1 = tran1.sum1
-let i2 = tran1.sum2
-let i3 = tran1.sum3
+let i1 = const.sum1
+let i2 = const.sum2
+let i3 = const.sum3
 setscale code
+set wr_singlescale
+set wr_vecnames
 wrdata trim.dat i1 i2 i3
 .endc
 .end

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,14 +26,20 @@ SUPPLY_RANGE = (1.62, 1.98)
 FIT_TEMPS = (0.0, 20.0, 45.0, 70.0)
 CHECK_TEMPS = (10.0, 35.0, 60.0)
 
-# Ripple windows of the ripple bench, 50 mVpp at 10 MHz from 1 ms
-QUIET = (0.91e-3, 1.0e-3)
-RIPPLE = (1.02e-3, 1.1e-3)
+# Ripple windows of the ripple bench, 50 mVpp at 10 MHz from 0.5 ms
+QUIET = (0.41e-3, 0.5e-3)
+RIPPLE = (0.52e-3, 0.6e-3)
 RIPPLE_PP = 50e-3
 
 # Long model sweep
 SWEEP_RIPPLES_MV = (1, 2, 5, 10, 20, 50, 100)
 SWEEP_CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# Settled-state decks agree with their power-up within this, and their
+# sweeps hold 0 to 70 C by 5 C and 1.615 to 1.985 V by 10 mV
+POWERUP_LIMIT_PCT = 0.1
+TEMP_POINTS = 15
+LINE_POINTS = 38
 
 RUN_LIMIT_S = 1800
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -103,6 +110,15 @@ def compose(bench, header, netlist=None, temp=None, vdd=None, params=None):
     return "\n".join(deck) + "\n"
 
 
+def log_faults(log):
+    # Refuse any error, since ngspice often exits 0 after one, and an operating
+    # point that only the transient fallback found. A failed gmin or source
+    # step is ngspice's note that it moves on to the next aid.
+    return [line for line in log.splitlines()
+            if re.search(r"error|failed|aborted|transient op started", line, re.IGNORECASE)
+            and not re.search(r"(gmin|source) stepping failed", line, re.IGNORECASE)]
+
+
 def run_deck(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -118,8 +134,7 @@ def run_deck(folder, name, text):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
 
-    # Refuse any error, since ngspice often exits 0 after one
-    bad = [line for line in log.splitlines() if re.search(r"error|failed", line, re.IGNORECASE)]
+    bad = log_faults(log)
     if result.returncode != 0 or bad:
         detail = bad[0] if bad else f"exit code {result.returncode}"
         raise RunError(f"{deck}: {detail.strip()}")
@@ -147,30 +162,51 @@ def load(path, columns, min_rows):
 
 # Transistor runs
 
-def transistor_point(folder, header, netlist, temp, vdd):
-    name = f"op_{temp:g}C_{vdd:g}V"
-    log = run_deck(folder, name, compose("benches/op.spice", header, netlist, temp=temp, vdd=vdd))
-    values = printed(log, ("iout1_na", "iout2_na", "iout3_na", "idd_ua"), name)
-    currents = np.array([values[f"iout{k}_na"] for k in (1, 2, 3)]) * 1e-9
-    progress(f"{name}: {currents.mean() * 1e9:.4f} nA")
-    return currents, values["idd_ua"] * 1e-6
+def settled_deck(folder, name, header, netlist):
+    log = run_deck(folder, name, compose(f"benches/{name}.spice", header, netlist))
+    difference = printed(log, ("powerup_diff_pct",), name)["powerup_diff_pct"]
+    if not difference <= POWERUP_LIMIT_PCT:
+        raise RunError(f"{name}: operating point {difference:.4g} % from its power-up, "
+                       f"more than {POWERUP_LIMIT_PCT:g} %")
+    progress(f"{name}: operating point {difference:.2g} % from its power-up")
+
+
+def point_from(table, column, at):
+    currents = np.array([np.interp(at, table[column], table[output]) for output in OUTPUTS])
+    return currents, float(np.interp(at, table[column], table["idd"]))
 
 
 def transistor_runs(folder, header, netlist, corner_temp, corner_vdd):
+    # One ngspice a deck, the four side by side
+    decks = {
+        "temp": lambda: settled_deck(folder, "temp", header, netlist),
+        "line": lambda: settled_deck(folder, "line", header, netlist),
+        "trim": lambda: settled_deck(folder, "trim", header, netlist),
+        "ripple": lambda: run_deck(folder, "ripple", compose("benches/ripple.spice", header, netlist)),
+    }
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = {name: pool.submit(deck) for name, deck in decks.items()}
+    for name, run in runs.items():
+        run.result()
+    progress("temperature, supply, trim and ripple runs done")
+
+    # Temperatures at the corner supply, supply ends at the corner temperature
+    temp = load(folder / "temp.dat", ("temp",) + OUTPUTS + ("idd",), TEMP_POINTS)
+    line = load(folder / "line.dat", ("vdd",) + OUTPUTS + ("idd",), LINE_POINTS)
     points = {}
-    for temp in sorted(set(FIT_TEMPS + CHECK_TEMPS)):
-        points[(temp, corner_vdd)] = transistor_point(folder, header, netlist, temp, corner_vdd)
-    for vdd in SUPPLY_RANGE:
-        if (corner_temp, vdd) not in points:
-            points[(corner_temp, vdd)] = transistor_point(folder, header, netlist, corner_temp, vdd)
+    for value in sorted(set(FIT_TEMPS + CHECK_TEMPS)):
+        if not np.any(np.abs(temp["temp"] - value) < 1e-6):
+            raise RunError(f"temp.dat has no point at {value:g} C")
+        points[(value, corner_vdd)] = point_from(temp, "temp", value)
+    for value in SUPPLY_RANGE:
+        if not line["vdd"].min() <= value <= line["vdd"].max():
+            raise RunError(f"line.dat does not reach {value:g} V")
+        points.setdefault((corner_temp, value), point_from(line, "vdd", value))
+    for (value, supply), (currents, _) in sorted(points.items()):
+        progress(f"{value:g} C, {supply:g} V: {currents.mean() * 1e9:.4f} nA")
 
-    run_deck(folder, "trim", compose("benches/trim.spice", header, netlist))
     trim = load(folder / "trim.dat", ("code",) + OUTPUTS, len(TRIM_CODES))
-    progress("trim codes run")
-
-    run_deck(folder, "ripple", compose("benches/ripple.spice", header, netlist))
     ripple = load(folder / "ripple.dat", ("time", "vdd") + OUTPUTS, 4)
-    progress("ripple run")
     return points, trim, ripple
 
 

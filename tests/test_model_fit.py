@@ -150,6 +150,23 @@ def test_garbled_printed_figure_fails_clearly():
         model_run.printed(log, ("iout1_na",), "op_27C_1.8V")
 
 
+def test_stepping_notes_pass_but_fallback_and_errors_fail():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Warning: source stepping failed\nNote: True gmin stepping completed\n")
+    assert model_run.log_faults(log) == []
+    assert model_run.log_faults(log + "Note: Transient op started\n") == ["Note: Transient op started"]
+    assert model_run.log_faults("Error: no such vector v(xdut.pg)\n") == ["Error: no such vector v(xdut.pg)"]
+    assert model_run.log_faults("doAnalyses: TRAN:  Timestep too small; simulation aborted\n")
+
+
+def test_point_between_sweep_rows():
+    table = {"vdd": np.array([1.615, 1.625]), "i1": np.array([1e-7, 2e-7]), "i2": np.array([2e-7, 1e-7]),
+             "i3": np.array([1e-7, 1e-7]), "idd": np.array([2e-6, 3e-6])}
+    currents, idd = model_run.point_from(table, "vdd", 1.62)
+    assert currents == pytest.approx([1.5e-7, 1.5e-7, 1e-7], rel=1e-9)
+    assert idd == pytest.approx(2.5e-6, rel=1e-9)
+
+
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
