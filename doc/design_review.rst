@@ -187,6 +187,111 @@ plan added the two R cases.
        current 15 to 30 % off nominal.
      - ``startup`` and ``disturb`` benches (rows startup_dead,
        startup_peak, disturb_recover, disturb_rearm_step).
+   * - DR15
+     - ss_cold, reference settled, power-down released. With the arming leak
+       gated for power-down, the leak alone lifts sense to the inverter
+       threshold, 18 to 41 us late.
+     - high
+     - Open. Power-down is not built yet. Its plan pulls sense to vdd while
+       enable is low, so that the hold starts as enable rises.
+     - No run yet.
+   * - DR16
+     - The trim search decides during the start-up and without a
+       calibration current, and stores a wrong code with done.
+     - high
+     - Open. The trim search is not built yet (signoff/pending). Its plan
+       waits for a ready count after the hand-over, restarts on a re-arm or
+       power-down and raises done only when the last decision brackets cal.
+     - No run yet.
+   * - DR17
+     - tt, cal at 100.0 nA. A plain three-decision search truncates and can
+       leave a full step of error.
+     - medium
+     - Open. The planned search adds a half-step leg to the compared output
+       during every decision, so that it rounds.
+     - No run yet.
+   * - DR18
+     - ff_hot, loop at the hand-over. A 10 nA leg set at equal area adds
+       44 % gate to pg and costs about 8 degrees.
+     - medium
+     - Open. The 10 nA range is not built yet (signoff/pending). Its plan
+       splits each output after the cascode and leaves pg alone.
+     - No run yet.
+   * - DR19
+     - ff_hot, 1.62 V, 1 us ramp. The amplifier takes over while vbias is
+       44.5 mV low, and the output settles on the 31 to 41 us mode of the
+       bias generator's positive-feedback loop.
+     - high
+     - Open. The start-up still hands over from the V_GS-referenced hold.
+     - ``startup`` bench (row startup_settle), no hand-over error rows yet.
+   * - DR20
+     - 10 mismatch samples at ff_hot with 1.62 V: six miss 200 us, and at
+       ss_cold with 1.98 V three exceed 200 nA of peak.
+     - high
+     - Open. ``make startup-mismatch`` still samples each corner at one
+       supply end only.
+     - ``make startup-mismatch``, outside CI.
+   * - DR21
+     - ss_cold, 1.62 V, dip to 1.0 V for 50 us. The core stays half alive,
+       the start-up does not re-arm and recovery takes 190.7 us.
+     - medium
+     - Open. The disturb bench has no dip to 1.0 V for 50 us yet, and row
+       disturb_recover stays in signoff/pending.
+     - ``disturb`` bench (row disturb_recover).
+   * - DR22
+     - ss_cold, a rail step from 1.62 to 1.98 V during the boost. The hold
+       follows the rail and settling takes 201.8 us.
+     - medium
+     - Open. The startup bench has no rail step during the boost yet.
+     - No run yet.
+   * - DR23
+     - ``signoff sim`` of the handover bench at ss_cold. Under the
+       sign-off's ngspice settings (ng_nomodcheck with ngbehavior=hsa) the
+       free-loop operating point after the held one failed Newton, gmin
+       and source stepping, and the transient fallback rose into the dead
+       core, so phase_margin_release and phase_margin_low had no figure.
+     - medium
+     - The loop and handover benches share one opened-loop netlist
+       (benches/open_loop.spice) and start, like every bench that solves an
+       operating point, from a 0.6 ms power-up whose end sets the nodesets.
+       After the held operating point the handover bench moves the nodesets
+       of pg, ctrl, va, vb, vbias, v0, v1 and v2 to the held levels with
+       alterparam and reset, and solves the free loop from there.
+     - ``handover`` bench at every corner: rows phase_margin_release and
+       phase_margin_low, and the own rows handover_operating_current,
+       handover_powerup_match, handover_release_current and
+       handover_low_current.
+   * - DR24
+     - The psr bench at ss_cold solved its operating point at 34.4 nA
+       through the transient fallback and reported 268 %/V. Its nodesets
+       gave pg as 0.9 V absolute and left out the start-up's timers and
+       sense.
+     - medium
+     - benches/settled.spice sets nodesets for every node with a second
+       stable state (core, bias generator, cascode gate, the start-up's
+       latches, timers, sense, hold and casdown), the rail-following ones
+       from vdd. benches/powerup.spice moves the analog levels to the end of
+       a power-up in the same deck, and benches/powerup_check.spice prints
+       the operating current and its difference from the power-up.
+     - Own rows BENCH_operating_current (90 to 115 nA) and
+       BENCH_powerup_match (at most 0.1 %) for the temp, line, trim, psr,
+       loop, handover and noise benches at every corner, and
+       noise_band_current. The ``model`` bench refuses a deck whose
+       operating point is more than 0.1 % from its power-up or that needed
+       the transient fallback.
+   * - DR25
+     - The landing's ``.ci/run`` took 3,141 s. The temp bench powered the
+       reference up 15 times for 1.4 ms (596 to 657 s a run) at three
+       corners in three configurations, and the model bench ran the op
+       bench nine times a corner.
+     - medium
+     - The temp, line and trim benches take one 0.6 ms power-up and then a
+       DC sweep or one operating point a code. The op bench runs 0.6 ms
+       instead of 1.4 ms, the ripple bench starts the ripple at 0.5 ms
+       instead of 1 ms, and the model bench runs the temp, line, trim and
+       ripple decks side by side. Figures before and after are in the Design
+       notes, Operating points and CI time.
+     - ``.ci/run`` on a clean clone, its time in the README.
 
 Review of the built design
 --------------------------
@@ -208,3 +313,8 @@ anyone outside the design.
 A second review of the built design and a review of the next-release plan
 found DR10 to DR14, entered in the table above. The fixes for them have not
 had a review by anyone outside the design.
+
+A review of the next-release plan found DR15 to DR18, and a review of the
+timeline start-up as built found DR19 to DR25. DR23 to DR25 are faults of
+the benches and the CI time, fixed as the table says. The others wait for
+the parts that they concern and are marked open.

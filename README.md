@@ -85,7 +85,11 @@ Faults: the swapped amplifier inputs fail iout_typical, MD2 fed from five pg uni
 
 Every block is a hand-written SPICE subcircuit of kit devices. The core and the bias generator are drawn by short Magic Tcl scripts that place the kit's device generators and draw each wire: MA and MB in one common-centroid array with dummies, the pg diode and the two branch pfet groups interdigitated, MR and MD2 as rows of one orientation, and each differential pair common-centroid with its tails. `make layout` writes build/layout/*.gds, which is never committed. The pictures doc/azuref_core_layout.png and doc/azuref_biasgen_layout.png are made from those files by doc/layout_png.py with the klayout module.
 
-The testbenches in benches/ are plain ngspice decks. Each feeds vdd through 10 ohm, ties the trim pins through 1 kohm and loads every output with benches/tail_load.spice. The measurement code in scripts/measure.py (box-method drift, line regulation, ripple mean shift, settling time and trim figures) runs as a post step of its bench and is tested by tests/test_measure.py.
+The testbenches in benches/ are plain ngspice decks. Each feeds vdd through 10 ohm, ties the trim pins through 1 kohm and loads every output with benches/tail_load.spice.
+
+A self-biased reference has a dead-core solution besides its working one, so every bench that solves an operating point (temp, line, trim, psr, loop, handover, noise) first powers the reference up for 0.6 ms in the same deck. benches/settled.spice gives nodesets for every node with a second stable state, and benches/powerup.spice moves the analog ones to the end of the power-up. The bench then prints the operating current and its largest difference from the power-up (outputs and supply current), and own rows hold the current to 90 to 115 nA and the difference to 0.1 % at every corner, so that a false state fails instead of giving a figure. The temp, line and trim benches sweep temperature, supply or code from that state in DC. The loop and handover benches open the amplifier loop in benches/open_loop.spice, which is closed for the power-up. The supply current and the mismatch rows still come from the op bench's power-up transient, because a latch can rest between its levels in an operating point.
+
+The measurement code in scripts/measure.py (box-method drift, line regulation, ripple mean shift, settling time and trim figures) runs as a post step of its bench and is tested by tests/test_measure.py.
 
 model/azuref.va is the Verilog-A model of the whole reference, compiled by OpenVAF. It has the top level's pins and gives each output's current from a nominal value, a quadratic in temperature, a line term, a gain for each trim code and a mean shift that grows with the mean square of the supply ripple, plus its own supply current. The `model` bench is a command bench, scripts/model_run.py, which at each corner runs the op, trim and ripple decks on the five blocks (core and bias generator extracted), fits the model's parameters with scripts/model_fit.py, compiles and runs the model in benches/model.spice, and compares it with transistor runs at 10, 35 and 60 C, which the fit does not use. The fit code is tested by tests/test_model_fit.py. See doc/datasheet.rst for its use.
 
@@ -97,7 +101,7 @@ You need the chip machine image: ngspice 45, OpenVAF, Magic 8.3, the SKY130 PDK 
 |---|---|
 | `make sim` | draws the layouts if they are missing, then runs the op bench at tt and prints the three output currents and the supply current |
 | `make layout` | draws the core and the bias generator into build/layout |
-| `make test` | runs pytest, draws the layouts, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | runs pytest, draws the layouts, then `signoff run` on every configuration in signoff/ side by side (the drawn blocks on two cores each), then prints each log and signoff/pending |
 | `make temp CORNER=ff_hot` | runs one bench at one corner (op, trim, temp, line, ripple, psr, startup, disturb, loop, noise) |
 | `make startup-mismatch` | runs the startup bench with 10 mismatch samples at ss_cold and ff_hot, 1 us ramp, both supply ends, outside CI |
 | `make overdrive CORNER=tt` | runs the overdrive design bench, which has no row |
@@ -110,6 +114,6 @@ There are three configurations. signoff/azuref.toml holds every row of the speci
 
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its best figure and reason.
 
-Nothing in azuref is clocked and it contains no synthesised logic, so the logic items of the sign-off (Icarus reset test, the OpenROAD flow and a logic fault) do not apply.
+Two parts of the specification are not built yet: the start-up trim search and the second 10 nA range, which it places in later releases. The trim search brings the first logic, and with it the logic items of the sign-off (a self-checking testbench, an Icarus reset test that fails on any unknown output, the kit's stock OpenROAD flow and a planted logic fault). Each of these parts stands as its own row in signoff/pending, under a key with no colon, until it lands.
 
 `.ci/run` on a fresh clone of 8aa6697 with an empty HOME passed on 2026-12-25 on an 8-core machine; `make test` took 3,049 s, of which the first 28 minutes ran beside `make startup-mismatch` on the same machine. The spec check of signoff/azuref.toml took 1,222 s and its faults check 656 s, and the drift run of each drawn-block configuration took about 680 s. That is over the 30 minutes that CI aims at. Each temp run (15 power-up transients of 1.4 ms) now takes about 11 minutes, against a few minutes for the first release; the cause is not found yet. The 1 ms start-up runs were brought back from over 14 CPU minutes by the four-unit hold feed (Design notes, Start-up as a timeline).
