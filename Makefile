@@ -31,16 +31,16 @@ build/layout/%.gds: layout/%.tcl
 pytest:
 	python3 -m pytest -q tests
 
-# The drawn-block configurations run beside the whole reference on two cores
-# each, because the whole reference's start-up and model benches leave cores
-# idle near their end. Each log is printed once its run is over.
+# The drawn-block configurations run beside the whole reference, on two
+# cores each and at a lower priority, because the whole reference's model
+# runs leave cores idle near its end. Each log is printed once its run is over.
 signoff:
 	@mkdir -p build/ci
 	@pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in azuref) cores=$(CORES) ;; *) cores=2 ;; esac; \
+	  case $$name in azuref) cores=$(CORES); priority=0 ;; *) cores=2; priority=10 ;; esac; \
 	  echo "signoff run $$config -j $$cores, started $$(date +%T)"; \
-	  signoff run $$config -j $$cores > build/ci/$$name.log 2>&1 & pids="$$pids $$!"; \
+	  nice -n $$priority signoff run $$config -j $$cores > build/ci/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; set -- $$pids; for config in $(CONFIGS); do \
 	  wait $$1 || status=1; shift; \

@@ -32,29 +32,45 @@ op
 
 .csparam vsupply={vdd}
 .control
-* Move the levels that follow the rail down to the first point of the sweep,
-* which starts just below 1.62 V so that the pin covers the range after the
-* 10 ohm drop. Each later point starts from the one before it.
-let shift = vsupply - 1.615
-let level = vsupply - shift
-alterparam set_rail = $&level
-let level = v(xdut.pg) - shift
-alterparam set_pg = $&level
-let level = v(xdut.xmirror.cascode_gate) - shift
-alterparam set_cascode = $&level
-let level = v(xdut.xstart.hm) - shift
-alterparam set_hm = $&level
-reset
-dc vsup 1.615 1.985 0.01
+* Walk the source from 1.615 to 1.985 V by 10 mV at the corner temperature,
+* down from the corner supply and then up, so that the pin covers 1.62 to
+* 1.98 V after the 10 ohm drop.
+setplot const
+let corner = @rsup[temp]
+let top = floor((vsupply - 1.615)/0.01 + 1e-6)
+let walk_index = vector(top + 38)
+let walk_temp = vector(top + 38)
+let walk_supply = vector(top + 38)
+let k = 0
+while k < top + 38
+  if k <= top
+    let walk_index[k] = top - k
+  else
+    let walk_index[k] = k - top
+  end
+  let walk_temp[k] = corner
+  let walk_supply[k] = 1.615 + 0.01*walk_index[k]
+  let k = k + 1
+end
+let walk_i1 = vector(38)
+let walk_i2 = vector(38)
+let walk_i3 = vector(38)
+let walk_idd = vector(38)
+let walk_vdd = vector(38)
+.endc
+.include benches/walk.spice
 
+.control
 * write one row per supply point, taken at the pin
+setplot new
+let vdd = const.walk_vdd
+let i1 = const.walk_i1
+let i2 = const.walk_i2
+let i3 = const.walk_i3
+let idd = const.walk_idd
+setscale vdd
 set wr_singlescale
 set wr_vecnames
-let i1 = i(vmeas1)
-let i2 = i(vmeas2)
-let i3 = i(vmeas3)
-let idd = -i(vsup)
-setscale vdd
 wrdata line.dat i1 i2 i3 idd
 .endc
 .end

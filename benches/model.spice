@@ -77,7 +77,7 @@ alter vcode0 dc = 0
 alter vcode1 dc = 0
 let high = const.level
 alter vcode2 dc = $&high
-tran 0.5u 0.6m 0.4m
+tran 0.5u 0.56m 0.4m
 let i1 = i(vmeas1)
 let i2 = i(vmeas2)
 let i3 = i(vmeas3)

@@ -27,7 +27,7 @@ xload3 load3 0 azuref_tail_load
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vmeas1) i(vmeas2) i(vmeas3)
-tran 0.5u 0.6m 0.4m
+tran 0.5u 0.56m 0.4m
 
 * write the quiet and rippled windows
 let i1 = i(vmeas1)

@@ -30,18 +30,46 @@ op
 .endc
 .include benches/powerup_check.spice
 
+.csparam vsupply={vdd}
 .control
-* Sweep from the settled state. Each point starts from the one before it,
-* so a jump to another state would show as a step in the drift.
-dc temp 0 70 5
+* Walk 0 to 70 C by 5 C at the corner supply, down from the corner to 0 C
+* and then up to 70 C.
+setplot const
+let corner = @rsup[temp]
+let top = floor(corner/5 + 1e-6)
+let walk_index = vector(top + 15)
+let walk_temp = vector(top + 15)
+let walk_supply = vector(top + 15)
+let k = 0
+while k < top + 15
+  if k <= top
+    let walk_index[k] = top - k
+  else
+    let walk_index[k] = k - top
+  end
+  let walk_temp[k] = 5*walk_index[k]
+  let walk_supply[k] = vsupply
+  let k = k + 1
+end
+let walk_i1 = vector(15)
+let walk_i2 = vector(15)
+let walk_i3 = vector(15)
+let walk_idd = vector(15)
+let walk_vdd = vector(15)
+.endc
+.include benches/walk.spice
 
+.control
 * write one row per temperature
+setplot new
+compose temp start=0 stop=70 step=5
+let i1 = const.walk_i1
+let i2 = const.walk_i2
+let i3 = const.walk_i3
+let idd = const.walk_idd
+setscale temp
 set wr_singlescale
 set wr_vecnames
-let i1 = i(vmeas1)
-let i2 = i(vmeas2)
-let i3 = i(vmeas3)
-let idd = -i(vsup)
 wrdata temp.dat i1 i2 i3 idd
 .endc
 .end

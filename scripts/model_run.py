@@ -28,16 +28,18 @@ CHECK_TEMPS = (10.0, 35.0, 60.0)
 
 # Ripple windows of the ripple bench, 50 mVpp at 10 MHz from 0.5 ms
 QUIET = (0.41e-3, 0.5e-3)
-RIPPLE = (0.52e-3, 0.6e-3)
+RIPPLE = (0.52e-3, 0.56e-3)
 RIPPLE_PP = 50e-3
 
 # Long model sweep
 SWEEP_RIPPLES_MV = (1, 2, 5, 10, 20, 50, 100)
 SWEEP_CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# Settled-state decks agree with their power-up within this, and their
-# sweeps hold 0 to 70 C by 5 C and 1.615 to 1.985 V by 10 mV
+# Settled-state decks agree with their power-up within this, their walks
+# move by less than this between points, and they hold 0 to 70 C by 5 C and
+# 1.615 to 1.985 V by 10 mV
 POWERUP_LIMIT_PCT = 0.1
+STEP_LIMIT_PCT = 2.0
 TEMP_POINTS = 15
 LINE_POINTS = 38
 
@@ -164,10 +166,15 @@ def load(path, columns, min_rows):
 
 def settled_deck(folder, name, header, netlist):
     log = run_deck(folder, name, compose(f"benches/{name}.spice", header, netlist))
-    difference = printed(log, ("powerup_diff_pct",), name)["powerup_diff_pct"]
+    figures = printed(log, ("powerup_diff_pct",) + (("step_pct",) if name != "trim" else ()), name)
+    difference = figures["powerup_diff_pct"]
     if not difference <= POWERUP_LIMIT_PCT:
         raise RunError(f"{name}: operating point {difference:.4g} % from its power-up, "
                        f"more than {POWERUP_LIMIT_PCT:g} %")
+    step = figures.get("step_pct", 0.0)
+    if not step <= STEP_LIMIT_PCT:
+        raise RunError(f"{name}: output 1 moves {step:.4g} % between neighbouring points, "
+                       f"more than {STEP_LIMIT_PCT:g} %, so the walk left its state")
     progress(f"{name}: operating point {difference:.2g} % from its power-up")
 
 

@@ -101,7 +101,7 @@ You need the chip machine image: ngspice 45, OpenVAF, Magic 8.3, the SKY130 PDK 
 |---|---|
 | `make sim` | draws the layouts if they are missing, then runs the op bench at tt and prints the three output currents and the supply current |
 | `make layout` | draws the core and the bias generator into build/layout |
-| `make test` | runs pytest, draws the layouts, then `signoff run` on every configuration in signoff/ side by side (the drawn blocks on two cores each), then prints each log and signoff/pending |
+| `make test` | runs pytest, draws the layouts, then `signoff run` on every configuration in signoff/ side by side (the drawn blocks on two cores each, at a lower priority), then prints each log and signoff/pending |
 | `make temp CORNER=ff_hot` | runs one bench at one corner (op, trim, temp, line, ripple, psr, startup, disturb, loop, noise) |
 | `make startup-mismatch` | runs the startup bench with 10 mismatch samples at ss_cold and ff_hot, 1 us ramp, both supply ends, outside CI |
 | `make overdrive CORNER=tt` | runs the overdrive design bench, which has no row |
