@@ -3,8 +3,9 @@ azuref line regulation
 .include benches/tail_load.spice
 .options method=gear reltol=1e-4
 
-* supply through its source impedance, powered up for the settled state
-vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
+* power up at the corner supply, then ramp slowly from just below 1.62 V to just
+* above 1.98 V, so the pin covers the range after the 10 ohm drop
+vsup vsrc 0 pwl(0 0 10u {vdd} 0.6m {vdd} 0.8m 1.615 1m 1.615 5m 1.985)
 rsup vsrc vdd 10
 
 * trim code 4
@@ -21,56 +22,43 @@ xload1 load1 0 azuref_tail_load
 xload2 load2 0 azuref_tail_load
 xload3 load3 0 azuref_tail_load
 
-* settled state at the corner supply, because a dead core is also a solution
-.include benches/settled.spice
-.include benches/powerup.spice
-
 .control
-op
-.endc
-.include benches/powerup_check.spice
-
-.csparam vsupply={vdd}
-.control
-* Walk the source from 1.615 to 1.985 V by 10 mV at the corner temperature,
-* down from the corner supply and then up, so that the pin covers 1.62 to
-* 1.98 V after the 10 ohm drop.
-setplot const
-let corner = @rsup[temp]
-let top = floor((vsupply - 1.615)/0.01 + 1e-6)
-let walk_index = vector(top + 38)
-let walk_temp = vector(top + 38)
-let walk_supply = vector(top + 38)
-let k = 0
-while k < top + 38
-  if k <= top
-    let walk_index[k] = top - k
-  else
-    let walk_index[k] = k - top
-  end
-  let walk_temp[k] = corner
-  let walk_supply[k] = 1.615 + 0.01*walk_index[k]
-  let k = k + 1
-end
-let walk_i1 = vector(38)
-let walk_i2 = vector(38)
-let walk_i3 = vector(38)
-let walk_idd = vector(38)
-let walk_vdd = vector(38)
-.endc
-.include benches/walk.spice
-
-.control
-* write one row per supply point, taken at the pin
-setplot new
-let vdd = const.walk_vdd
-let i1 = const.walk_i1
-let i2 = const.walk_i2
-let i3 = const.walk_i3
-let idd = const.walk_idd
-setscale vdd
 set wr_singlescale
 set wr_vecnames
+save v(vdd) i(vmeas1) i(vmeas2) i(vmeas3) i(vsup)
+tran 2u 5m
+
+* sample the 4 ms ramp, 37 points at 10 mV steps of the source
+let stamps = 1m + 4m*vector(37)/36
+let supply = vector(37)
+let sample1 = vector(37)
+let sample2 = vector(37)
+let sample3 = vector(37)
+let sample_idd = vector(37)
+let k = 0
+while k < 37
+  let at = stamps[k]
+  meas tran p0 find v(vdd) at=$&at
+  meas tran p1 find i(vmeas1) at=$&at
+  meas tran p2 find i(vmeas2) at=$&at
+  meas tran p3 find i(vmeas3) at=$&at
+  meas tran p4 find i(vsup) at=$&at
+  let supply[k] = p0
+  let sample1[k] = p1
+  let sample2[k] = p2
+  let sample3[k] = p3
+  let sample_idd[k] = -p4
+  let k = k + 1
+end
+
+* write one row per supply point
+setplot new
+let vdd = tran1.supply
+let i1 = tran1.sample1
+let i2 = tran1.sample2
+let i3 = tran1.sample3
+let idd = tran1.sample_idd
+setscale vdd
 wrdata line.dat i1 i2 i3 idd
 .endc
 .end

@@ -272,25 +272,30 @@ plan added the two R cases.
        latches, timers, sense, hold and casdown), the rail-following ones
        from vdd. benches/powerup.spice moves the analog levels to the end of
        a power-up in the same deck, and benches/powerup_check.spice prints
-       the operating current and its difference from the power-up.
+       the operating current and its difference from the power-up. The
+       temperature sweep walks from that state with explicit nodesets,
+       because ngspice's DC continuation hopped between states.
      - Own rows BENCH_operating_current (90 to 115 nA) and
-       BENCH_powerup_match (at most 0.1 %) for the temp, line, trim, psr,
-       loop, handover and noise benches at every corner, and
-       noise_band_current. The ``model`` bench refuses a deck whose
-       operating point is more than 0.1 % from its power-up or that needed
-       the transient fallback.
+       BENCH_powerup_match (at most 0.1 %) for the temp, trim, psr, loop,
+       handover and noise benches at every corner, and
+       noise_band_current, and temp_walk_step (at most 2 % between
+       neighbouring points). The ``model`` bench refuses a deck
+       whose operating point is more than 0.1 % from its power-up, whose
+       walk steps by more than 2 % or that needed the transient fallback.
    * - DR25
      - The landing's ``.ci/run`` took 3,141 s. The temp bench powered the
        reference up 15 times for 1.4 ms (596 to 657 s a run) at three
        corners in three configurations, and the model bench ran the op
        bench nine times a corner.
      - medium
-     - The temp, line and trim benches take one 0.6 ms power-up and then a
-       DC sweep or one operating point a code. The op bench runs 0.6 ms
-       instead of 1.4 ms, the ripple bench starts the ripple at 0.5 ms
-       instead of 1 ms, and the model bench runs the temp, line, trim and
-       ripple decks side by side. Figures before and after are in the Design
-       notes, Operating points and CI time.
+     - The temp and trim benches take one 0.6 ms power-up and then walk
+       0 to 70 C point by point from it, or solve one operating point a
+       code. The op bench runs 0.6 ms instead of 1.4 ms, the ripple bench
+       starts the ripple at 0.5 ms and averages 40 us of it, the start-up
+       runs end 0.5 ms after the ramp, the model bench runs the temp, line,
+       trim and ripple decks side by side, and the drawn-block
+       configurations run beside the whole reference. Figures before and
+       after are in the Design notes, Operating points and CI time.
      - ``.ci/run`` on a clean clone, its time in the README.
 
 Review of the built design

@@ -35,13 +35,13 @@ RIPPLE_PP = 50e-3
 SWEEP_RIPPLES_MV = (1, 2, 5, 10, 20, 50, 100)
 SWEEP_CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# Settled-state decks agree with their power-up within this, their walks
-# move by less than this between points, and they hold 0 to 70 C by 5 C and
-# 1.615 to 1.985 V by 10 mV
+# Settled-state decks agree with their power-up within this, the temperature
+# walk moves by less than this between points, and the temperature and supply
+# runs hold 0 to 70 C by 5 C and 37 points of 1.615 to 1.985 V
 POWERUP_LIMIT_PCT = 0.1
 STEP_LIMIT_PCT = 2.0
 TEMP_POINTS = 15
-LINE_POINTS = 38
+LINE_POINTS = 37
 
 RUN_LIMIT_S = 1800
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -164,9 +164,9 @@ def load(path, columns, min_rows):
 
 # Transistor runs
 
-def settled_deck(folder, name, header, netlist):
+def settled_deck(folder, name, header, netlist, walk=False):
     log = run_deck(folder, name, compose(f"benches/{name}.spice", header, netlist))
-    figures = printed(log, ("powerup_diff_pct",) + (("step_pct",) if name != "trim" else ()), name)
+    figures = printed(log, ("powerup_diff_pct",) + (("step_pct",) if walk else ()), name)
     difference = figures["powerup_diff_pct"]
     if not difference <= POWERUP_LIMIT_PCT:
         raise RunError(f"{name}: operating point {difference:.4g} % from its power-up, "
@@ -186,8 +186,8 @@ def point_from(table, column, at):
 def transistor_runs(folder, header, netlist, corner_temp, corner_vdd):
     # One ngspice a deck, the four side by side
     decks = {
-        "temp": lambda: settled_deck(folder, "temp", header, netlist),
-        "line": lambda: settled_deck(folder, "line", header, netlist),
+        "temp": lambda: settled_deck(folder, "temp", header, netlist, walk=True),
+        "line": lambda: run_deck(folder, "line", compose("benches/line.spice", header, netlist)),
         "trim": lambda: settled_deck(folder, "trim", header, netlist),
         "ripple": lambda: run_deck(folder, "ripple", compose("benches/ripple.spice", header, netlist)),
     }
