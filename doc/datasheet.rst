@@ -65,14 +65,13 @@ Supply ripple                  50 mVpp square at 10 MHz on the pin is characteri
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from run C, the sign-off run of
-signoff/azuref.toml that ``.ci/run`` made on a fresh clone of commit 8aa6697
-with an empty HOME on 2026-12-25, except the tt and ff_hot figures of the
-two hand-over rows, which come from ``signoff sim`` of the handover bench on
-the same commit. In the column "From", "extracted" means that the core and
-the bias generator are their extracted layouts (capacitance only) while the
-amplifier, the start-up and the mirror are their schematics with estimated
-wire loads, and "model" means the Verilog-A model fitted at the same corner.
+Every figure in this table comes from run D, the sign-off run of
+signoff/azuref.toml that ``.ci/run`` made on a fresh clone of commit 314e7a0
+with an empty HOME on 2026-12-25. In the column "From", "extracted" means
+that the core and the bias generator are their extracted layouts
+(capacitance only) while the amplifier, the start-up and the mirror are
+their schematics with estimated wire loads, and "model" means the Verilog-A
+model fitted at the same corner.
 The corners are tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, high R and C)
 and ff_hot (ff, 70 C, 1.98 V, low R and C). Each output drives its tail
 load, the trim code is 4, and a row at one corner only is set at tt by the
@@ -83,30 +82,30 @@ events), the worst is shown.
 Row                       Limit            tt             ss_cold   ff_hot     From
 ========================  ===============  =============  ========  =========  ==========
 iout_typical              95 to 105 nA     100.50 nA                           extracted
-iout_trimmed              at most 5 %      0.51 %         0.51 %    2.04 %     extracted
+iout_trimmed              at most 5 %      0.50 %         0.51 %    2.04 %     extracted
 temp_drift                at most 3 %      0.95 %         1.00 %    0.90 %     extracted
 temp_drift_typical (1)    at most 1 %      0.95 %                              extracted
 line_regulation           at most 1 %      0.059 %        0.016 %   0.076 %    extracted
 supply_current            at most 2.5 uA   2.17 uA                             extracted
-ripple_shift              at most 2 %      0.07 %         0.22 %    0.00 %     extracted
-supply_sensitivity (1)    at most 10 %/V   87.1 %/V       268.1 %/V  76.0 %/V   extracted
-startup_settle (2)        at most 200 us   174.2 us       192.0 us  196.7 us   extracted
+ripple_shift              at most 2 %      0.11 %         0.23 %    0.02 %     extracted
+supply_sensitivity (1)    at most 10 %/V   87.1 %/V       98.8 %/V  76.0 %/V   extracted
+startup_settle (2)        at most 200 us   174.2 us       191.9 us  196.7 us   extracted
 startup_alive             at least 50 nA   100.46 nA      99.47 nA  102.43 nA  extracted
 startup_dead (3)          at most 10 us    7.25 us        9.74 us   6.79 us    extracted
 startup_peak (3)          at most 200 nA   176.9 nA       188.1 nA  152.0 nA   extracted
 phase_margin              at least 45 deg  77.5 deg       84.7 deg  62.4 deg   extracted
-phase_margin_release (4)  at least 45 deg  69.1 deg       none      57.0 deg   extracted
-phase_margin_low (4)      at least 45 deg  83.7 deg       none      75.3 deg   extracted
+phase_margin_release (4)  at least 45 deg  69.1 deg       83.5 deg  57.0 deg   extracted
+phase_margin_low (4)      at least 45 deg  83.7 deg       87.4 deg  75.3 deg   extracted
 disturb_recover (5)       at most 150 us   152.6 us       154.6 us  157.6 us   extracted
 disturb_rearm_step (3)    0                0              0         0          extracted
 mismatch_out1 to 3 (6)    at most 0.05     0.024, 0.024,                       extracted
                                            0.024                               
 trim_monotonic            1                1              1         1          extracted
 trim_range (1)            none             28.3 %         28.3 %    27.9 %     extracted
-trim_step (1)             none             4.06 %         4.08 %    4.40 %     extracted
+trim_step (1)             none             4.05 %         4.08 %    4.39 %     extracted
 output_noise (1) (3)      none             30.7 pA        33.4 pA   27.2 pA    extracted
-model_agreement           at most 1 %      0.030 %        0.030 %   0.031 %    model
-model_drift (3)           at most 3 %      0.93 %         0.98 %    0.88 %     model
+model_agreement           at most 1 %      0.031 %        0.030 %   0.031 %    model
+model_drift (3)           at most 3 %      0.93 %         0.97 %    0.88 %     model
 core_area (1)             none             14,439 um2                          layout
 biasgen_area (1)          none             22,427 um2                          layout
 ========================  ===============  =============  ========  =========  ==========
@@ -128,9 +127,8 @@ from .noise, and model_drift is the box-method drift of the fitted model
 over 0 to 70 C in 1 C steps.
 
 (4) Own rows: the loop at the hand-over state and near 80 nA, below the
-lowest current after the hand-over. At ss_cold the bench's operating point
-falls onto the dead core under signoff and gives no figure, and both rows
-are listed in signoff/pending.
+lowest current after the hand-over. The bench solves the free loop from
+nodesets of the held state.
 
 (5) Own row, missed after the dip to 0.9 V for 20 us and listed in
 signoff/pending. The other events (dip to 1.2 V for 5 us, a move to
@@ -138,16 +136,22 @@ signoff/pending. The other events (dip to 1.2 V for 5 us, a move to
 
 (6) sigma/mean of 30 fixed-seed mismatch samples at tt.
 
-DRC and LVS of the core and the bias generator pass in run C. Each planted
-fault is caught there: swapped amplifier inputs fail iout_typical, MD2 fed
-from five pg units instead of twenty fails model_drift, and an MR unit
-dropped from the core layout fails LVS. In run A, on the first release's
-circuit, the first two read 118.1 nA and 4.61 to 5.19 %.
+DRC and LVS of the core and the bias generator pass in run D. Each planted
+fault is caught there: swapped amplifier inputs fail iout_typical
+(226.8 nA), MD2 fed from five pg units instead of twenty fails model_drift
+(4.48 to 4.87 %), and an MR unit dropped from the core layout fails LVS.
+
+Every bench that solves an operating point starts it from the end of a
+0.6 ms power-up in the same deck, and own rows hold its output current to
+90 to 115 nA and its difference from the power-up to 0.1 % at every corner.
+In run D the currents lie within 0.02 % of the op bench and the
+differences at or below 0.0041 %. The ripple_shift row is the mean over 20
+to 60 us after the ripple starts.
 
 Typical curves
 --------------
 
-The plots below are drawn by doc/plots.py (``make plots``) from what run C
+The plots below are drawn by doc/plots.py (``make plots``) from what run D
 wrote under build/signoff/azuref/spec, and each one names that run. They
 show iout1, because the three outputs agree to the printed digits at the
 nominal sample. The layout pictures are drawn by doc/layout_png.py from the
@@ -156,7 +160,7 @@ GDS files that ``make layout`` writes.
 .. figure:: plots/temp.png
 
    Output current against temperature at the three corners, from the temp
-   bench (15 points, solid) and from the model fitted at each corner
+   bench's walk (15 points, solid) and from the model fitted at each corner
    (1 C steps, dashed).
 
 .. figure:: plots/line.png
@@ -196,11 +200,11 @@ GDS files that ``make layout`` writes.
 
 .. figure:: azuref_core_layout.png
 
-   azuref_core, 14,439 um2 (its bounding box in run C).
+   azuref_core, 14,439 um2 (its bounding box in run D).
 
 .. figure:: azuref_biasgen_layout.png
 
-   azuref_biasgen, 22,427 um2 (its bounding box in run C).
+   azuref_biasgen, 22,427 um2 (its bounding box in run D).
 
 Output current noise
 --------------------
@@ -209,17 +213,15 @@ azuref is not clocked, so ngspice's .noise gives its output noise directly.
 The noise bench (benches/noise.spice) runs .noise on the whole reference at
 its working operating point, which the deck checks, and reads the current
 into the tail load of iout1 through a noiseless current-controlled source.
-The rms figures below are from run C. The densities are from run A, the
-sign-off run of the first release (commit ea6b77c), whose core, bias
-generator and amplifier loop are unchanged, and were not read again:
+The figures below are from run D:
 
 =======================================  ============  ============  ============
 Figure                                   tt            ss_cold       ff_hot
 =======================================  ============  ============  ============
 rms noise, 0.5 to 100 Hz                 30.7 pA       33.4 pA       27.2 pA
 relative to the output current           306 ppm       335 ppm       265 ppm
-density at 1 Hz                          11.1 pA/rtHz  12.1 pA/rtHz  9.8 pA/rtHz
-density at 100 Hz                        1.88 pA/rtHz  2.02 pA/rtHz  1.70 pA/rtHz
+density at 1 Hz                          11.2 pA/rtHz  12.2 pA/rtHz  9.8 pA/rtHz
+density at 100 Hz                        1.89 pA/rtHz  2.03 pA/rtHz  1.70 pA/rtHz
 =======================================  ============  ============  ============
 
 Flicker noise of the core and the bias generator sets the band figure. At
@@ -258,48 +260,49 @@ the three outputs. Each output and the supply current fall to zero through a
 tanh with a 0.1 V knee as their headroom goes.
 
 The ``model`` bench fits the parameters at each corner from transistor runs
-of the five blocks, with the core and the bias generator extracted: the op
-bench at 0, 20, 45 and 70 C for inom, tc1, tc2 and the supply current, the op
-bench at both supply ends at the corner's temperature for kline and
-iddq_line, the trim bench for the eight gains and the ripple bench (50 mVpp
-at 10 MHz) for kripple. It then runs the model and compares it with op
-bench runs at 10, 35 and 60 C, which the fit does not use. The fitted card
+of the five blocks, with the core and the bias generator extracted: the
+temp bench's points at 0, 20, 45 and 70 C for inom, tc1, tc2 and the supply
+current, the line bench's points at both supply ends at the corner's
+temperature for kline and iddq_line, the trim bench for the eight gains and
+the ripple bench (50 mVpp at 10 MHz) for kripple. It then runs the model
+and compares it with the temp bench's points at 10, 35 and 60 C, which the
+fit does not use. The fitted card
 of each corner is written by every sign-off run to
 build/signoff/azuref/spec/model/CORNER/azuref_fit.model.
 
-The cards below are from run A on the first release's circuit. Every
-sign-off run writes the present cards, and run C's fits give the
-model_agreement and model_drift figures in the table above:
+The cards below are from run D. Every sign-off run writes the present
+cards, and these fits give the model_agreement and model_drift figures in
+the table above:
 
 ==========  ==========  ==========  ==========  ==========================================
 Parameter   tt          ss_cold     ff_hot      Meaning
 ==========  ==========  ==========  ==========  ==========================================
 tnom        27          27          27          reference temperature (C)
 vnom        1.8         1.62        1.98        reference supply, the corner's (V)
-inom        100.22      99.10       101.32      output current at tnom, vnom, code 4 (nA)
-tc1         86.9        109.5       67.7        linear temperature term (ppm/K)
-tc2         3.388       3.287       3.454       curvature (ppm/K^2)
-kline       -0.144      0.048       -0.187      line sensitivity (%/V)
+inom        100.52      99.41       101.60      output current at tnom, vnom, code 4 (nA)
+tc1         59.8        69.4        48.8        linear temperature term (ppm/K)
+tc2         3.488       3.434       3.520       curvature (ppm/K^2)
+kline       -0.158      -0.005      -0.191      line sensitivity (%/V)
 gain0       0.8384      0.8385      0.8383      gain of code 0 relative to code 4
-gain1       0.8789      0.8794      0.8773      code 1
-gain2       0.9192      0.9197      0.9171      code 2
-gain3       0.9596      0.9605      0.9562      code 3
-gain5       1.0405      1.0408      1.0390      code 5
-gain6       1.0807      1.0811      1.0788      code 6
-gain7       1.1212      1.1220      1.1179      code 7
-kripple     -4.31       -2.88       -2.62       mean shift per ripple power (ppm/mV^2)
-iddq        1.842       1.800       1.888       own supply current at tnom, vnom (uA)
-iddq_tc     43.2        82.0        1.8         its temperature term (ppm/K)
-iddq_line   6.00        6.48        5.40        its line sensitivity (%/V)
+gain1       0.8788      0.8792      0.8773      code 1
+gain2       0.9190      0.9195      0.9170      code 2
+gain3       0.9595      0.9602      0.9561      code 3
+gain5       1.0404      1.0408      1.0390      code 5
+gain6       1.0806      1.0810      1.0787      code 6
+gain7       1.1210      1.1217      1.1178      code 7
+kripple     -1.86       -3.75       -0.36       mean shift per ripple power (ppm/mV^2)
+iddq        1.876       1.831       1.922       own supply current at tnom, vnom (uA)
+iddq_tc     43.9        81.1        2.0         its temperature term (ppm/K)
+iddq_line   6.10        6.67        5.41        its line sensitivity (%/V)
 ==========  ==========  ==========  ==========  ==========================================
 
 gain4 is 1 by definition. A negative kripple means that ripple lowers the
 mean current. The card itself carries each value to ten digits and in SI
 units (A, 1/K, 1/K^2, 1/V, 1/mV^2). At the temperatures that the fit does not use, the
-model lies within 0.030 % (tt), 0.029 % (ss_cold) and 0.031 % (ff_hot) of
+model lies within 0.031 % (tt), 0.030 % (ss_cold) and 0.031 % (ff_hot) of
 the transistors, which is row model_agreement. At the fit's own four
 temperatures it lies within 0.03 %. Across 0 to 70 C the model's drift is
-1.06, 1.17 and 0.96 %, against 1.08, 1.19 and 0.99 % from the temp bench
+0.93, 0.97 and 0.88 %, against 0.95, 1.00 and 0.90 % from the temp bench
 on the transistors. The quadratic leaves a residual of up to 0.03 % of the
 current, which is the size of that difference.
 
@@ -309,8 +312,11 @@ then runs each corner's model over 0 to 70 C in 1 C steps and 1.62 to
 1.98 V in 10 mV steps at all eight codes, and under 1 to 100 mVpp of 10 MHz
 square ripple at the corner's own temperature and supply. Run B is
 ``make model-sweep`` on commit ea6b77c, the first release's circuit, not
-rerun for the present start-up, on 2026-12-24 (4 min 22 s), and its
-fits equal those of run A to six digits:
+rerun for the present start-up or the present benches, on 2026-12-24
+(4 min 22 s), and its fits equal those of run A to six digits. Run A
+fitted the ripple term over 20 to 100 us after the ripple starts, where the
+present benches use 20 to 60 us, so the kripple cards above differ from
+the ones behind the ripple rows below:
 
 ===============================================  ========  ========  ========
 Model figure (run B)                             tt        ss_cold   ff_hot
@@ -359,8 +365,8 @@ about -16 % at code 0 to +12 % at code 7. To trim a part, measure one output
 at code 4 and choose the code whose gain in the table of model parameters
 brings it nearest 100 nA. The trim bench picks the code that is best for all
 three outputs together, and the iout_trimmed row is the error that is left.
-The trim bench averages each code over the last 100 us of a 300 us dwell,
-so allow 300 us after a code change before you measure.
+The trim bench solves each code as a settled operating point, so this
+datasheet gives no settling time after a code change.
 
 Power-up and decoupling
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -381,5 +387,5 @@ The ripple_shift row is the shift for 50 mVpp of square ripple at 10 MHz
 through 10 ohm, and the model takes the shift to grow as the square of the
 amplitude. Keep ripple at the vdd pin below 50 mVpp, or place a local
 capacitor on vdd where the logic on the rail switches harder. The small-signal
-sensitivity at 1 MHz (supply_sensitivity) is 74 to 98 %/V, so a 1 mV ripple
+sensitivity at 1 MHz (supply_sensitivity) is 76 to 99 %/V, so a 1 mV ripple
 at 1 MHz moves the output current by about 0.1 % peak.

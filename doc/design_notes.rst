@@ -360,7 +360,9 @@ Operating points of the hand-over loop.
   deck that first solves and sweeps the loop at zero offset reads 83.5
   degrees at 105.0 nA and 87.4 degrees at 80.0 nA at ss_cold, but the same
   change under signoff did not, so rows phase_margin_release and
-  phase_margin_low stay in signoff/pending for ss_cold.
+  phase_margin_low stayed in signoff/pending for ss_cold. The handover
+  bench now solves the free loop from nodesets of the held state and
+  meets both rows at ss_cold (Operating points and CI time below).
 
 Slow 1 ms ramps.
   The startup bench with the 1 ms ramp to 1.98 V at ff_hot ran for more
@@ -522,6 +524,253 @@ the 150 us target. Four ss_cold samples (2, 3, 5 and 9) miss the 10 us
 dead-time limit by up to 0.11 us: the dead time there is the pg fall and the
 cascode gate at the slowest corner, with no margin left. At ff_hot the dead
 time stays below 4.6 us and the peak below 163 nA.
+
+Operating points and CI time
+----------------------------
+
+The sign-off run of the timeline start-up took 3,141 s in ``.ci/run``, and
+two of its small-signal benches did not solve the working state at ss_cold
+(DR23, DR24). The psr bench landed on a 34.4 nA state through ngspice's
+transient fallback and read 268 %/V, and the handover bench fell onto the
+dead core and gave no figure. Every bench that solves an operating point
+now starts from one settled state, and the temperature sweep walks from
+that state.
+
+Each such bench (temp, trim, psr, loop, handover, noise) powers the
+reference up for 0.6 ms in its own deck. benches/settled.spice gives a
+nodeset to every node with a second stable state, and benches/powerup.spice
+moves the analog ones to the end of the power-up with alterparam and reset.
+benches/powerup_check.spice prints the operating current and the largest
+difference of the three outputs and the supply current from the end of the
+power-up. Own rows hold the current to 90 to 115 nA and the difference to
+0.1 % at every corner. At 0.5 to 0.6 ms every corner lies within 1 ppm of a
+1 ms power-up, so the difference reads 0.001 to 0.004 %. The temp bench
+then walks 0 to 70 C by 5 C through benches/walk.spice, down from the
+corner and then up, each point an operating point from nodesets of the
+point before it, and prints the largest change between neighbouring
+points, which an own row holds to 2 %. The trim bench solves one operating
+point a code from the settled state. The line bench keeps its slow supply
+ramp in a transient, which took 32 to 101 s a run and follows the working
+state by itself, and now also writes the supply current for the model. The
+op bench keeps its power-up transient for the supply current and the
+mismatch rows, because a latch can rest between its levels in an operating
+point, and now averages 0.5 to 0.6 ms instead of 1.2 to 1.4 ms. The handover bench, after the held
+operating point, moves the nodesets of pg, ctrl, va, vb, vbias, v0, v1 and
+v2 to the held levels and solves the free loop from there (DR23).
+
+Failures met on the way, each in ``signoff sim`` of the bench at tt,
+ss_cold and ff_hot with the core and the bias generator extracted, unless a
+CI run is named:
+
+Fixed levels for the nodesets.
+  Nodesets at fixed levels near the middle of the corners (pg at
+  vdd - 0.9 V, ctrl 0.49 V, va and vb 0.45 V, vbias 1.04 V, v0 0.92 V and
+  the start-up's latches at their released levels) were not enough at
+  ss_cold. The psr bench needed gmin stepping there, the noise bench landed
+  on a 33.6 nA state, and the loop bench's operating point fell onto the
+  dead core (0.02 nA) while its ac analysis, which solves its own operating
+  point, still read 84.7 degrees. At ss_cold pg sits 0.97 V below vdd,
+  ctrl at 0.53 V and va at 0.49 V. The analog levels now come from the end
+  of a power-up at the corner's own process, supply and temperature.
+
+Power-up of the opened loop.
+  With hold forced low through 10 ohm, the power-up of the loop bench never
+  started. ctrl stayed at 11 mV and 47 uA flowed from the start-up's hold
+  inverter into the forcing source. For the power-up the loop and handover
+  benches now free hold (1 Tohm), close the loop (1 uH) and shrink the
+  injection capacitor to 1 aF. The reset that moves the nodesets restores
+  all three.
+
+A check at 27 C at every corner.
+  The temp bench first took its power-up and check at 27 C at every corner.
+  signoff refused the decks at ss_cold and ff_hot, because none of their
+  analyses ran at the corner's temperature. The power-up and the check now
+  run at the corner's own temperature, and the sweep covers 27 C from
+  there.
+
+Gmin stepping in the temperature sweep.
+  From the settled levels every point of ``dc temp 0 70 5`` at ff_hot
+  needed more than ngspice's 100 Newton iterations, and gmin stepping took
+  31 to 37 s for the 15 points. With itl1 and itl2 at 1000 the sweep took
+  4 s and gave the same currents to ten digits.
+
+DC sweeps that hopped between states.
+  The first clean-clone CI run of these benches (commit 51f3a98) failed
+  its faults check. With MD2 fed from five pg units the reference runs at
+  43 to 46 nA, and at ff_hot ``dc temp 0 70 5`` went from 44.3 nA at 0 C to
+  the dead core at 5 C and to 162 to 183 nA states further on, while
+  ``dc vsup`` jumped twice to 110.8 nA. ngspice's continuation does not hold
+  the working state there, and the model bench stopped on the transient
+  fallback instead of reading the drift. The sweeps then walked from the
+  settled state with explicit nodesets (benches/walk.spice), and the
+  temperature walk of that fault reads a smooth 4.45 % drift at ff_hot, at
+  most 0.35 % between neighbouring points. In the second clean-clone CI
+  run (commit 6af52c9) the supply walk of the same fault at tt failed
+  Newton, gmin and source stepping at 1.665 and 1.675 V, from nodesets of
+  the point 10 mV away, and fell back to the transient. The nodes without a
+  nodeset start from zero in each operating point, and there are hundreds
+  of them in the extracted blocks. The line bench went back to its supply
+  ramp, and the temperature walk stays, with its step row, because it held
+  in every corner of both runs, faulted or not.
+
+Slow power-up at ff_hot.
+  The 0.6 ms power-up at ff_hot took 94 s, with 17 Newton iterations a time
+  point while the rail was low. abstol 1 fA, as in the start-up bench,
+  brings it to 57 s with the same output and supply currents to six digits,
+  and the op bench and every settled-state bench now use it. The ripple
+  bench keeps the default, because abstol moved its ff_hot shift from
+  0.0189 to 0.0098 % and saved 16 s.
+
+Ripple start and window.
+  The ripple bench now starts the ripple at 0.5 ms instead of 1 ms, with the
+  same windows relative to its start. That moved the ff_hot shift from
+  0.0020 to 0.0189 %. Starts at 0.75 and 1.5 ms gave 0.0085 and 0.0188 %, so
+  the bench resolves the shift to about 0.02 points at ff_hot, a hundredth
+  of the 2 % limit, and the 0.5 ms start was kept. The 10 MHz part still
+  took 65,000 time points and 270 s at ff_hot, and the ripple decks of the
+  ripple and model benches were the last runs of the first CI run, so the
+  rippled window is now 20 to 60 us after the ripple starts instead of 20
+  to 100 us. The model deck's ripple and windows moved with it.
+
+Start-up runs.
+  The start-up runs now end 0.5 ms after the ramp instead of 1 ms, with
+  every start-up figure unchanged to the printed digits. The 1 ms ramps at
+  ff_hot still take about as long as before, because their time goes into
+  the ramp itself (Slow 1 ms ramps above).
+
+Model bench logs.
+  The model bench refused any ngspice log that held the word failed, and
+  ngspice writes "Dynamic gmin stepping failed" when it moves on to true
+  gmin stepping, which a DC sweep at ss_cold did. The bench now refuses
+  errors, aborted runs and the transient fallback, and lets the stepping
+  notes pass. It also refuses a deck whose operating point lies more than
+  0.1 % from its power-up, and it runs its temp, line, trim and ripple decks
+  side by side.
+
+Figures before and after, each cell the figure before and then after the
+change. Before is ``signoff sim signoff/azuref.toml`` of the benches at the
+three corners with ``--samples 0`` on commit e708cf8 (the start-up bench in
+a second run), and after is run D, the clean-clone CI run of commit 314e7a0,
+except the op bench at ss_cold and ff_hot, which run D does not run and
+which comes from ``signoff sim`` on the same commit. The wall times are
+those of the run folders. Both sides shared the 8 cores with other runs,
+run D with the model bench's four decks and the drawn-block configurations,
+so they show the scale of each change rather than exact figures. The
+start-up time is the longest of the four runs at a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Wall time a run (s)
+   * - op, iout_typical (nA)
+     - 100.505, 100.505
+     - 99.4877, 99.4878
+     - 102.463, 102.464
+     - 49, 21 / 42, 15 / 180, 61
+   * - op, supply current (uA)
+     - 2.17240, 2.17242
+     - 2.12994, 2.12997
+     - 2.23312, 2.23314
+     -
+   * - temp, temp_drift (%)
+     - 0.94889, 0.94891
+     - 1.00313, 1.00312
+     - 0.89826, 0.89828
+     - 773, 55 / 725, 27 / 757, 89
+   * - line, line_regulation (%)
+     - 0.05880, 0.05880
+     - 0.01612, 0.01612
+     - 0.07574, 0.07574
+     - 47, 26 / 32, 19 / 101, 77
+   * - trim, iout_trimmed (%)
+     - 0.5063, 0.5048
+     - 0.5103, 0.5123
+     - 2.0406, 2.0374
+     - 73, 28 / 63, 28 / 171, 133
+   * - trim, trim_range and trim_step (%)
+     - 28.263, 28.265 and 4.0570, 4.0538
+     - 28.325, 28.327 and 4.0756, 4.0771
+     - 27.948, 27.949 and 4.3966, 4.3927
+     -
+   * - ripple, ripple_shift (%)
+     - 0.0680, 0.1146
+     - 0.2222, 0.2310
+     - 0.0020, 0.0220
+     - 263, 145 / 234, 136 / 282, 195
+   * - psr, supply_sensitivity (%/V)
+     - 87.133, 87.105
+     - 268.05 at 34.4 nA, 98.846
+     - 75.977, 75.977
+     - 1, 22 / 25, 16 / 8, 72
+   * - startup, startup_settle (us)
+     - 174.21, 174.20
+     - 191.97, 191.94
+     - 196.72, 196.70
+     - 118, 101 / 91, 63 / 345, 525
+   * - startup, startup_dead (us) and startup_peak (nA)
+     - 7.252, 7.252 and 176.9, 176.9
+     - 9.743, 9.743 and 188.1, 188.1
+     - 6.787, 6.787 and 152.0, 152.0
+     -
+   * - loop, phase_margin (deg)
+     - 77.494, 77.494
+     - 84.729, 84.732
+     - 62.351, 62.351
+     - 5, 33 / 7, 19 / 1, 41
+   * - handover, phase_margin_release (deg)
+     - 69.139, 69.145
+     - no figure, 83.530
+     - 57.013, 57.013
+     - 69, 65 / 247, 47 / 5, 74
+   * - handover, phase_margin_low (deg)
+     - 83.735, 83.731
+     - no figure, 87.415
+     - 75.340, 75.340
+     -
+   * - noise, output_noise (pA)
+     - 30.710, 30.711
+     - 33.366, 33.366
+     - 27.197, 27.197
+     - 1, 39 / 3, 25 / 10, 76
+   * - model, model_agreement (%)
+     - 0.03042, 0.03057
+     - 0.02993, 0.02995
+     - 0.03114, 0.03100
+     - 738, 266 / 657, 253 / 884, 318
+   * - model, model_drift (%)
+     - 0.92773, 0.92777
+     - 0.97919, 0.96852
+     - 0.87710, 0.87773
+     -
+
+Every current moved by at most 0.002 % and every drift by less than 0.02
+points, except these. The psr figure at ss_cold was taken at a false
+state before. The hand-over rows had no figure at ss_cold before. The trim
+figures moved by up to 0.004 points, because the old bench read each code
+over the last 100 us of a 300 us dwell and now reads the settled state.
+The ripple shift moved by 0.047 points at tt, 0.009 at ss_cold and 0.020
+at ff_hot. The ripple starts a ring of the slow closed-loop mode, and the
+mean over 20 to 60 us after the start holds more of that ring than the mean
+over 20 to 100 us, so the present figure reads higher. It stays below an
+eighth of the 2 % limit. The model's ripple term is fitted on the same
+window and moved with it. The phase margins moved by at most 0.006 degrees.
+The faults check of run D catches the swapped amplifier inputs at 226.8 nA
+(the op bench now reads 0.6 ms into the run-away, against 118.1 nA at
+1.4 ms in run A) and the MD2 feed at 4.48 to 4.87 % of model drift.
+
+``.ci/run`` on a clean clone of commit 314e7a0 with an empty HOME (run D)
+passed on 2026-12-25 in 16 min 51 s on 8 cores, ``make test`` in
+1,010 s. The spec check of signoff/azuref.toml took 728 s and its faults
+check 262 s, and the two drawn-block configurations ran beside it and ended
+first. Their temp runs at a lower priority took 692 and 723 s of spec check.
+The last runs of the spec check were the model bench (253 to 318 s) and the
+start-up runs with the 1 ms ramp at ff_hot (up to 525 s), whose time goes
+into the ramp itself. Run C, the landing's CI run before this change, took
+3,141 s.
 
 Crossings
 ---------

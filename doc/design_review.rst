@@ -160,10 +160,8 @@ plan added the two R cases.
        its input at the hand-over, and a second operating point near 80 nA
        covers the lowest current after the hand-over (82 nA at ff_hot with
        1.62 V in scratch start-up runs).
-     - ``handover`` bench, rows phase_margin_release and phase_margin_low:
-       met at tt and ff_hot. At ss_cold the bench's operating point falls
-       onto the dead core under signoff, so both rows stay in
-       signoff/pending.
+     - ``handover`` bench, rows phase_margin_release and phase_margin_low,
+       met at every corner since the fix of DR23.
    * - DR13
      - The amplifier, start-up and mirror schematics carried no estimated
        wire loads.

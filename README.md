@@ -25,43 +25,46 @@ doc/datasheet.rst is the user guide: pins, operating conditions, every figure at
 
 ## Results
 
-The figures below come from the sign-off run of signoff/azuref.toml that `.ci/run` made through `make test` on a fresh clone of commit 8aa6697 with an empty HOME on 2026-12-25 (run C). The core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics with estimated wire loads; signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V; ss_cold is ss, 0 C, 1.62 V with high R and C; ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows cover the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with ctrl held low until the rail reaches 1.62 V. Run C gives no figure for the two hand-over rows at ss_cold, so their tt and ff_hot figures are from `signoff sim signoff/azuref.toml loop handover --corner tt,ss_cold,ff_hot --samples 0` on the same commit.
+The figures below come from run D, the sign-off run of signoff/azuref.toml that `.ci/run` made through `make test` on a fresh clone of commit 314e7a0 with an empty HOME on 2026-12-25. The core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics with estimated wire loads. signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V, ss_cold is ss, 0 C, 1.62 V with high R and C, and ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows cover the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with ctrl held low until the rail reaches 1.62 V.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | iout_typical | 95 to 105 nA | 100.50 nA |  |  | core and bias generator extracted | met |
-| iout_trimmed | at most 5 % | 0.51 % | 0.51 % | 2.04 % | core and bias generator extracted | met |
+| iout_trimmed | at most 5 % | 0.50 % | 0.51 % | 2.04 % | core and bias generator extracted | met |
 | temp_drift | at most 3 % | 0.95 % | 1.00 % | 0.90 % | core and bias generator extracted | met |
 | temp_drift_typical (stretch) | at most 1 % | 0.95 % |  |  | core and bias generator extracted | met, gates nothing |
 | line_regulation | at most 1 % | 0.059 % | 0.016 % | 0.076 % | core and bias generator extracted | met |
 | supply_current | at most 2.5 uA | 2.17 uA |  |  | core and bias generator extracted | met |
-| ripple_shift | at most 2 % | 0.068 % | 0.222 % | 0.002 % | core and bias generator extracted | met |
-| supply_sensitivity (stretch) | at most 10 %/V | 87.1 %/V | 268.1 %/V | 76.0 %/V | core and bias generator extracted | missed, gates nothing |
-| startup_settle | at most 200 us | 95.6 to 174.2 us | 135.3 to 192.0 us | 111.9 to 196.7 us | core and bias generator extracted | met |
+| ripple_shift | at most 2 % | 0.115 % | 0.231 % | 0.022 % | core and bias generator extracted | met |
+| supply_sensitivity (stretch) | at most 10 %/V | 87.1 %/V | 98.8 %/V | 76.0 %/V | core and bias generator extracted | missed, gates nothing |
+| startup_settle | at most 200 us | 95.6 to 174.2 us | 135.3 to 191.9 us | 111.9 to 196.7 us | core and bias generator extracted | met |
 | startup_alive | at least 50 nA | 100.46 to 100.52 nA | 99.47 to 99.48 nA | 102.43 to 102.50 nA | core and bias generator extracted | met |
 | startup_dead (own row) | at most 10 us | 0.00 to 7.25 us | 0.00 to 9.74 us | 0.00 to 6.79 us | core and bias generator extracted | met |
 | startup_peak (own row) | at most 200 nA | 119.8 to 176.9 nA | 120.0 to 188.1 nA | 110.5 to 152.0 nA | core and bias generator extracted | met |
 | phase_margin | at least 45 deg | 77.5 deg | 84.7 deg | 62.4 deg | core and bias generator extracted | met |
-| phase_margin_release (own row) | at least 45 deg | 69.1 deg, 118.9 nA | no figure | 57.0 deg, 111.1 nA | core and bias generator extracted | met at tt and ff_hot, no figure at ss_cold, in signoff/pending |
-| phase_margin_low (own row) | at least 45 deg | 83.7 deg | no figure | 75.3 deg | core and bias generator extracted | met at tt and ff_hot, no figure at ss_cold, in signoff/pending |
+| phase_margin_release (own row) | at least 45 deg | 69.1 deg, 118.9 nA | 83.5 deg, 105.0 nA | 57.0 deg, 111.1 nA | core and bias generator extracted | met |
+| phase_margin_low (own row) | at least 45 deg | 83.7 deg | 87.4 deg | 75.3 deg | core and bias generator extracted | met |
 | disturb_recover (own row) | at most 150 us | 33.0 to 152.6 us | 0.0 to 154.6 us | 38.3 to 157.6 us | core and bias generator extracted | missed after the 0.9 V dip, in signoff/pending |
 | disturb_rearm_step (own row) | 0 | 0 | 0 | 0 | core and bias generator extracted | met |
+| operating current of the temp, trim, psr, loop, handover and noise benches (own rows) | 90 to 115 nA | 100.50 to 100.51 nA | 99.48 to 99.49 nA | 102.45 to 102.46 nA | core and bias generator extracted | met |
+| their operating point against the power-up (own rows) | at most 0.1 % | 0.0015 % | 0.0016 to 0.0041 % | 0.0006 to 0.0012 % | core and bias generator extracted | met |
+| temp_walk_step (own row) | at most 2 % | 0.155 % | 0.159 % | 0.150 % | core and bias generator extracted | met |
 | mismatch_out1 to 3 | sigma/mean at most 0.05 | 0.024, 0.024, 0.024 | | | core and bias generator extracted, 30 samples | met |
 | trim_monotonic | 1 | 1 | 1 | 1 | core and bias generator extracted | met |
 | trim_range (stretch) | no limit | 28.3 % | 28.3 % | 27.9 % | core and bias generator extracted | measured |
-| trim_step (stretch) | no limit | 4.06 % | 4.08 % | 4.40 % | core and bias generator extracted | measured |
+| trim_step (stretch) | no limit | 4.05 % | 4.08 % | 4.39 % | core and bias generator extracted | measured |
 | core_area (stretch) | no limit | 14,439 um2 | | | layout | measured |
 | biasgen_area (stretch) | no limit | 22,427 um2 | | | layout | measured |
 | output_noise (own row, stretch) | no limit | 30.7 pA | 33.4 pA | 27.2 pA | core and bias generator extracted | measured, rms over 0.5 to 100 Hz from .noise |
-| model_agreement | at most 1 % | 0.030 % | 0.030 % | 0.031 % | Verilog-A model against extracted | met |
-| model_drift (own row) | at most 3 % | 0.93 % | 0.98 % | 0.88 % | Verilog-A model | met |
+| model_agreement | at most 1 % | 0.031 % | 0.030 % | 0.031 % | Verilog-A model against extracted | met |
+| model_drift (own row) | at most 3 % | 0.93 % | 0.97 % | 0.88 % | Verilog-A model | met |
 | temp_drift_extracted, core run | at most 3 % | 0.95 % | 1.00 % | 0.90 % | core extracted, other blocks schematic | met, SIGNOFF PASS |
 | temp_drift_extracted, bias generator run | at most 3 % | 0.95 % | 1.00 % | 0.90 % | bias generator extracted, other blocks schematic | met, SIGNOFF PASS |
 | DRC and LVS, core and bias generator | zero errors, match | pass | | | layout | met |
 
-No release has been cut. signoff/pending holds three rows: disturb_recover misses 150 us after the dip to 0.9 V for 20 us (152.6 to 157.6 us), and at ss_cold the handover bench's operating point after the held one falls onto the dead core under signoff, so phase_margin_release and phase_margin_low give no figure there (a scratch copy of the deck reads 83.5 and 87.4 degrees). `signoff run signoff/azuref.toml` therefore ends in SIGNOFF OPEN, and `signoff run --release` fails. The start-up settles within the specification's 200 us everywhere but misses the 150 us target in five of its twelve cases after three recorded attempts (Design notes, Start-up as a timeline). The supply_sensitivity stretch row reads 268 %/V at ss_cold in run C.
+No release has been cut. signoff/pending holds one row that the sign-off reads, disturb_recover, which misses 150 us after the dip to 0.9 V for 20 us (152.6 to 157.6 us), and the rows of the parts that are not built yet. `signoff run signoff/azuref.toml` therefore ends in SIGNOFF OPEN, and `signoff run --release` fails. The start-up settles within the specification's 200 us everywhere but misses the 150 us target in five of its twelve cases after three recorded attempts (Design notes, Start-up as a timeline). The ripple_shift figures are means over 20 to 60 us after the ripple starts, which read higher than the 20 to 100 us of earlier runs (Design notes, Operating points and CI time).
 
-Faults: the swapped amplifier inputs fail iout_typical, MD2 fed from five pg units instead of twenty fails model_drift, and the dropped MR unit fails LVS, each in the faults check of the same run. The crossings of the ranges in the Design notes were run on the first release's start-up and have not been rerun.
+Faults: the swapped amplifier inputs fail iout_typical (226.8 nA), MD2 fed from five pg units instead of twenty fails model_drift (4.48 to 4.87 %), and the dropped MR unit fails LVS, each in the faults check of run D. The crossings of the ranges in the Design notes were run on the first release's start-up and have not been rerun.
 
 ## Pins
 
@@ -116,4 +119,4 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 
 Two parts of the specification are not built yet: the start-up trim search and the second 10 nA range, which it places in later releases. The trim search brings the first logic, and with it the logic items of the sign-off (a self-checking testbench, an Icarus reset test that fails on any unknown output, the kit's stock OpenROAD flow and a planted logic fault). Each of these parts stands as its own row in signoff/pending, under a key with no colon, until it lands.
 
-`.ci/run` on a fresh clone of 8aa6697 with an empty HOME passed on 2026-12-25 on an 8-core machine; `make test` took 3,049 s, of which the first 28 minutes ran beside `make startup-mismatch` on the same machine. The spec check of signoff/azuref.toml took 1,222 s and its faults check 656 s, and the drift run of each drawn-block configuration took about 680 s. That is over the 30 minutes that CI aims at. Each temp run (15 power-up transients of 1.4 ms) now takes about 11 minutes, against a few minutes for the first release; the cause is not found yet. The 1 ms start-up runs were brought back from over 14 CPU minutes by the four-unit hold feed (Design notes, Start-up as a timeline).
+`.ci/run` on a fresh clone of 314e7a0 with an empty HOME (run D) passed on 2026-12-25 on an 8-core machine in 16 min 51 s, `make test` in 1,010 s. The spec check of signoff/azuref.toml took 728 s and its faults check 262 s, and the two drawn-block configurations ran beside it and ended first. The longest runs are the model bench (253 to 318 s) and the start-up runs with the 1 ms ramp at ff_hot (up to 525 s).
