@@ -6,7 +6,7 @@
 * and benches/powerup.spice moves them to the end of a power-up, because
 * from the middle levels the operating point at ss_cold can fall onto the
 * dead core or a 34 nA state. Levels that follow the rail are set from vdd.
-.param set_rail={vdd} set_pg={vdd-0.9} set_ctrl=0.49 set_va=0.45 set_vb=0.45
+.param set_pg={vdd-0.9} set_ctrl=0.49 set_va=0.45 set_vb=0.45
 .param set_vbias=1.04 set_nt=0.49 set_v0=0.92 set_v1=0.96 set_v2=1.0
 .param set_cascode={vdd-1.15} set_hm={vdd-0.5}
 
@@ -23,9 +23,9 @@
 + v(xdut.xbias.v1)={set_v1} v(xdut.xbias.v2)={set_v2} v(xdut.xmirror.cascode_gate)={set_cascode}
 
 * start-up released: sense low, both timers run out, hold and casdown low
-.nodeset v(xdut.xstart.sense)=0 v(xdut.xstart.armb)={set_rail} v(xdut.xstart.armed)=0
-+ v(xdut.xstart.clo)=0 v(xdut.xstart.t1)={set_rail} v(xdut.xstart.b1)=0
-+ v(xdut.xstart.boostb)={set_rail} v(xdut.xstart.boost)=0 v(xdut.xstart.t2)={set_rail}
-+ v(xdut.xstart.h1)=0 v(xdut.xstart.h2)={set_rail} v(xdut.hold)=0
-+ v(xdut.xstart.holdb)={set_rail} v(xdut.casdown)=0 v(xdut.xstart.hg)=0
+.nodeset v(xdut.xstart.sense)=0 v(xdut.xstart.armb)={vdd} v(xdut.xstart.armed)=0
++ v(xdut.xstart.clo)=0 v(xdut.xstart.t1)={vdd} v(xdut.xstart.b1)=0
++ v(xdut.xstart.boostb)={vdd} v(xdut.xstart.boost)=0 v(xdut.xstart.t2)={vdd}
++ v(xdut.xstart.h1)=0 v(xdut.xstart.h2)={vdd} v(xdut.hold)=0
++ v(xdut.xstart.holdb)={vdd} v(xdut.casdown)=0 v(xdut.xstart.hg)=0
 + v(xdut.xstart.hsrc)=0 v(xdut.xstart.hm)={set_hm}

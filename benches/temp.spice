@@ -30,43 +30,77 @@ op
 .endc
 .include benches/powerup_check.spice
 
-.csparam vsupply={vdd}
 .control
-* Walk 0 to 70 C by 5 C at the corner supply, down from the corner to 0 C
-* and then up to 70 C.
+* Walk 0 to 70 C by 5 C, down from the corner to 0 C and then up to 70 C.
+* Each point is solved from nodesets of the point before it, which the reset
+* after each point moves there. DC sweeps from the settled state hopped
+* between the working state, the dead core and states near 110 and 180 nA
+* in the circuit with MD2 fed from five pg units, so the sweep is not left
+* to ngspice's own continuation.
 setplot const
 let corner = @rsup[temp]
 let top = floor(corner/5 + 1e-6)
-let walk_index = vector(top + 15)
-let walk_temp = vector(top + 15)
-let walk_supply = vector(top + 15)
-let k = 0
-while k < top + 15
-  if k <= top
-    let walk_index[k] = top - k
+let sum1 = vector(15)
+let sum2 = vector(15)
+let sum3 = vector(15)
+let sumdd = vector(15)
+let step = 0
+let point = 0
+let celsius = 0
+while const.step < const.top + 15
+  if const.step <= const.top
+    let const.point = const.top - const.step
   else
-    let walk_index[k] = k - top
+    let const.point = const.step - const.top
   end
-  let walk_temp[k] = 5*walk_index[k]
-  let walk_supply[k] = vsupply
-  let k = k + 1
-end
-let walk_i1 = vector(15)
-let walk_i2 = vector(15)
-let walk_i3 = vector(15)
-let walk_idd = vector(15)
-let walk_vdd = vector(15)
-.endc
-.include benches/walk.spice
+  let const.celsius = 5*const.point
+  set temp = $&const.celsius
+  op
+  let const.sum1[const.point] = i(vmeas1)
+  let const.sum2[const.point] = i(vmeas2)
+  let const.sum3[const.point] = i(vmeas3)
+  let const.sumdd[const.point] = -i(vsup)
 
-.control
+  * move the nodesets to this point
+  let level = v(xdut.pg)
+  alterparam set_pg = $&level
+  let level = v(xdut.ctrl)
+  alterparam set_ctrl = $&level
+  let level = v(xdut.va)
+  alterparam set_va = $&level
+  let level = v(xdut.vb)
+  alterparam set_vb = $&level
+  let level = v(xdut.vbias)
+  alterparam set_vbias = $&level
+  let level = v(xdut.xbias.nt)
+  alterparam set_nt = $&level
+  let level = v(xdut.xbias.v0)
+  alterparam set_v0 = $&level
+  let level = v(xdut.xbias.v1)
+  alterparam set_v1 = $&level
+  let level = v(xdut.xbias.v2)
+  alterparam set_v2 = $&level
+  let level = v(xdut.xmirror.cascode_gate)
+  alterparam set_cascode = $&level
+  let level = v(xdut.xstart.hm)
+  alterparam set_hm = $&level
+  reset
+  let const.step = const.step + 1
+end
+
+* largest step between neighbouring points, which a hop would show
+setplot const
+let ratio = abs(sum1[1,14]/sum1[0,13] - 1)
+let step_pct = 100*vecmax(ratio)
+echo "step_pct = $&step_pct"
+
 * write one row per temperature
 setplot new
 compose temp start=0 stop=70 step=5
-let i1 = const.walk_i1
-let i2 = const.walk_i2
-let i3 = const.walk_i3
-let idd = const.walk_idd
+let i1 = const.sum1
+let i2 = const.sum2
+let i3 = const.sum3
+let idd = const.sumdd
 setscale temp
 set wr_singlescale
 set wr_vecnames

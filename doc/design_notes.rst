@@ -545,10 +545,9 @@ difference of the three outputs and the supply current from the end of the
 power-up. Own rows hold the current to 90 to 115 nA and the difference to
 0.1 % at every corner. At 0.5 to 0.6 ms every corner lies within 1 ppm of a
 1 ms power-up, so the difference reads 0.001 to 0.004 %. The temp bench
-then walks 0 to 70 C by 5 C through benches/walk.spice, down from the
-corner and then up, each point an operating point from nodesets of the
-point before it, and prints the largest change between neighbouring
-points, which an own row holds to 2 %. The trim bench solves one operating
+then walks 0 to 70 C by 5 C, down from the corner and then up, each point
+an operating point from nodesets of the point before it, and prints the
+largest change between neighbouring points, which an own row holds to 2 %. The trim bench solves one operating
 point a code from the settled state. The line bench keeps its slow supply
 ramp in a transient, which took 32 to 101 s a run and follows the working
 state by itself, and now also writes the supply current for the model. The
@@ -602,7 +601,8 @@ DC sweeps that hopped between states.
   ``dc vsup`` jumped twice to 110.8 nA. ngspice's continuation does not hold
   the working state there, and the model bench stopped on the transient
   fallback instead of reading the drift. The sweeps then walked from the
-  settled state with explicit nodesets (benches/walk.spice), and the
+  settled state with explicit nodesets, first in an include of their own
+  and now inside the temp bench, which is its one user, and the
   temperature walk of that fault reads a smooth 4.45 % drift at ff_hot, at
   most 0.35 % between neighbouring points. In the second clean-clone CI
   run (commit 6af52c9) the supply walk of the same fault at tt failed

@@ -90,7 +90,7 @@ Every block is a hand-written SPICE subcircuit of kit devices. The core and the 
 
 The testbenches in benches/ are plain ngspice decks. Each feeds vdd through 10 ohm, ties the trim pins through 1 kohm and loads every output with benches/tail_load.spice.
 
-A self-biased reference has a dead-core solution besides its working one, so every bench that solves an operating point (temp, trim, psr, loop, handover, noise) first powers the reference up for 0.6 ms in the same deck. benches/settled.spice gives nodesets for every node with a second stable state, and benches/powerup.spice moves the analog ones to the end of the power-up. The bench then prints the operating current and its largest difference from the power-up (outputs and supply current), and own rows hold the current to 90 to 115 nA and the difference to 0.1 % at every corner, so that a false state fails instead of giving a figure. The temp bench then walks 0 to 70 C by 5 C in benches/walk.spice, each point an operating point from nodesets of the point before it, and prints the largest step between neighbouring points, which an own row holds to 2 %. The trim bench solves one operating point a code. The line bench keeps its slow supply ramp in a transient. The loop and handover benches open the amplifier loop in benches/open_loop.spice, which is closed for the power-up. The supply current and the mismatch rows still come from the op bench's power-up transient, because a latch can rest between its levels in an operating point.
+A self-biased reference has a dead-core solution besides its working one, so every bench that solves an operating point (temp, trim, psr, loop, handover, noise) first powers the reference up for 0.6 ms in the same deck. benches/settled.spice gives nodesets for every node with a second stable state, and benches/powerup.spice moves the analog ones to the end of the power-up. The bench then prints the operating current and its largest difference from the power-up (outputs and supply current), and own rows hold the current to 90 to 115 nA and the difference to 0.1 % at every corner, so that a false state fails instead of giving a figure. The temp bench then walks 0 to 70 C by 5 C, each point an operating point from nodesets of the point before it, and prints the largest step between neighbouring points, which an own row holds to 2 %. The trim bench solves one operating point a code. The line bench keeps its slow supply ramp in a transient. The loop and handover benches open the amplifier loop in benches/open_loop.spice, which is closed for the power-up. The supply current and the mismatch rows still come from the op bench's power-up transient, because a latch can rest between its levels in an operating point.
 
 The measurement code in scripts/measure.py (box-method drift, line regulation, ripple mean shift, settling time and trim figures) runs as a post step of its bench and is tested by tests/test_measure.py.
 
