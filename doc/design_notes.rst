@@ -591,7 +591,8 @@ Gmin stepping in the temperature sweep.
   From the settled levels every point of ``dc temp 0 70 5`` at ff_hot
   needed more than ngspice's 100 Newton iterations, and gmin stepping took
   31 to 37 s for the 15 points. With itl1 and itl2 at 1000 the sweep took
-  4 s and gave the same currents to ten digits.
+  4 s and gave the same currents to ten digits. These times are from
+  ngspice on copies of the temp bench's ff_hot deck, with ``rusage``.
 
 DC sweeps that hopped between states.
   The first clean-clone CI run of these benches (commit 51f3a98) failed
@@ -615,19 +616,22 @@ DC sweeps that hopped between states.
 
 Slow power-up at ff_hot.
   The 0.6 ms power-up at ff_hot took 94 s, with 17 Newton iterations a time
-  point while the rail was low. abstol 1 fA, as in the start-up bench,
-  brings it to 57 s with the same output and supply currents to six digits,
-  and the op bench and every settled-state bench now use it. The ripple
-  bench keeps the default, because abstol moved its ff_hot shift from
-  0.0189 to 0.0098 % and saved 16 s.
+  point while the rail was low (ngspice on a copy of the op bench's ff_hot
+  deck). abstol 1 fA, as in the start-up bench, brings it to 57 s with the
+  same output and supply currents to six digits, and the op bench and every
+  settled-state bench now use it. The ripple bench keeps the default,
+  because abstol moved its ff_hot shift from 0.0189 to 0.0098 % and saved
+  16 s (``signoff sim`` of a scratch copy of the bench at ff_hot).
 
 Ripple start and window.
   The ripple bench now starts the ripple at 0.5 ms instead of 1 ms, with the
   same windows relative to its start. That moved the ff_hot shift from
-  0.0020 to 0.0189 %. Starts at 0.75 and 1.5 ms gave 0.0085 and 0.0188 %, so
-  the bench resolves the shift to about 0.02 points at ff_hot, a hundredth
-  of the 2 % limit, and the 0.5 ms start was kept. The 10 MHz part still
-  took 65,000 time points and 270 s at ff_hot, and the ripple decks of the
+  0.0020 to 0.0189 %. Starts at 0.75 and 1.5 ms gave 0.0085 and 0.0188 %
+  (``signoff sim`` of scratch copies of the bench at ff_hot), so the bench
+  resolves the shift to about 0.02 points at ff_hot, a hundredth of the 2 %
+  limit, and the 0.5 ms start was kept. The 10 MHz part still took 65,000
+  time points and 270 s at ff_hot (ngspice on a copy of the first CI run's
+  ff_hot deck), and the ripple decks of the
   ripple and model benches were the last runs of the first CI run, so the
   rippled window is now 20 to 60 us after the ripple starts instead of 20
   to 100 us. The model deck's ripple and windows moved with it.
