@@ -123,7 +123,12 @@ def log_faults(log):
 
 def run_deck(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    # Replace the start-up file in one step, because the transistor decks
+    # start side by side in this folder, and an ngspice that reads a file
+    # another thread is rewriting runs without the sign-off's settings.
+    staged = folder / f".spiceinit.{name}"
+    staged.write_text(SPICEINIT)
+    os.replace(staged, folder / ".spiceinit")
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
