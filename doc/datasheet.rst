@@ -65,8 +65,8 @@ Supply ripple                  50 mVpp square at 10 MHz on the pin is characteri
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from run D, the sign-off run of
-signoff/azuref.toml that ``.ci/run`` made on a fresh clone of commit 314e7a0
+Every figure in this table comes from run F, the sign-off run of
+signoff/azuref.toml that ``.ci/run`` made on a fresh clone of commit 8a017ec
 with an empty HOME on 2026-12-25. In the column "From", "extracted" means
 that the core and the bias generator are their extracted layouts
 (capacitance only) while the amplifier, the start-up and the mirror are
@@ -105,7 +105,7 @@ trim_range (1)            none             28.3 %         28.3 %    27.9 %     e
 trim_step (1)             none             4.05 %         4.08 %    4.39 %     extracted
 output_noise (1) (3)      none             30.7 pA        33.4 pA   27.2 pA    extracted
 model_agreement           at most 1 %      0.031 %        0.030 %   0.031 %    model
-model_drift (3)           at most 3 %      0.93 %         0.97 %    0.88 %     model
+model_drift (3)           at most 3 %      0.93 %         0.98 %    0.88 %     model
 core_area (1)             none             14,439 um2                          layout
 biasgen_area (1)          none             22,427 um2                          layout
 ========================  ===============  =============  ========  =========  ==========
@@ -136,22 +136,22 @@ signoff/pending. The other events (dip to 1.2 V for 5 us, a move to
 
 (6) sigma/mean of 30 fixed-seed mismatch samples at tt.
 
-DRC and LVS of the core and the bias generator pass in run D. Each planted
+DRC and LVS of the core and the bias generator pass in run F. Each planted
 fault is caught there: swapped amplifier inputs fail iout_typical
 (226.8 nA), MD2 fed from five pg units instead of twenty fails model_drift
-(4.48 to 4.87 %), and an MR unit dropped from the core layout fails LVS.
+(4.47 to 4.87 %), and an MR unit dropped from the core layout fails LVS.
 
 Every bench that solves an operating point starts it from the end of a
 0.6 ms power-up in the same deck, and own rows hold its output current to
 90 to 115 nA and its difference from the power-up to 0.1 % at every corner.
-In run D the currents lie within 0.02 % of the op bench and the
+In run F the currents lie within 0.02 % of the op bench and the
 differences at or below 0.0041 %. The ripple_shift row is the mean over 20
 to 60 us after the ripple starts.
 
 Typical curves
 --------------
 
-The plots below are drawn by doc/plots.py (``make plots``) from what run D
+The plots below are drawn by doc/plots.py (``make plots``) from what run F
 wrote under build/signoff/azuref/spec, and each one names that run. They
 show iout1, because the three outputs agree to the printed digits at the
 nominal sample. The layout pictures are drawn by doc/layout_png.py from the
@@ -200,11 +200,11 @@ GDS files that ``make layout`` writes.
 
 .. figure:: azuref_core_layout.png
 
-   azuref_core, 14,439 um2 (its bounding box in run D).
+   azuref_core, 14,439 um2 (its bounding box in run F).
 
 .. figure:: azuref_biasgen_layout.png
 
-   azuref_biasgen, 22,427 um2 (its bounding box in run D).
+   azuref_biasgen, 22,427 um2 (its bounding box in run F).
 
 Output current noise
 --------------------
@@ -213,7 +213,7 @@ azuref is not clocked, so ngspice's .noise gives its output noise directly.
 The noise bench (benches/noise.spice) runs .noise on the whole reference at
 its working operating point, which the deck checks, and reads the current
 into the tail load of iout1 through a noiseless current-controlled source.
-The figures below are from run D:
+The figures below are from run F:
 
 =======================================  ============  ============  ============
 Figure                                   tt            ss_cold       ff_hot
@@ -270,7 +270,7 @@ fit does not use. The fitted card
 of each corner is written by every sign-off run to
 build/signoff/azuref/spec/model/CORNER/azuref_fit.model.
 
-The cards below are from run D. Every sign-off run writes the present
+The cards below are from run F. Every sign-off run writes the present
 cards, and these fits give the model_agreement and model_drift figures in
 the table above:
 
@@ -279,10 +279,10 @@ Parameter   tt          ss_cold     ff_hot      Meaning
 ==========  ==========  ==========  ==========  ==========================================
 tnom        27          27          27          reference temperature (C)
 vnom        1.8         1.62        1.98        reference supply, the corner's (V)
-inom        100.52      99.41       101.60      output current at tnom, vnom, code 4 (nA)
-tc1         59.8        69.4        48.8        linear temperature term (ppm/K)
-tc2         3.488       3.434       3.520       curvature (ppm/K^2)
-kline       -0.158      -0.005      -0.191      line sensitivity (%/V)
+inom        100.52      99.42       101.60      output current at tnom, vnom, code 4 (nA)
+tc1         59.8        71.6        48.8        linear temperature term (ppm/K)
+tc2         3.488       3.429       3.520       curvature (ppm/K^2)
+kline       -0.158      -0.024      -0.191      line sensitivity (%/V)
 gain0       0.8384      0.8385      0.8383      gain of code 0 relative to code 4
 gain1       0.8788      0.8792      0.8773      code 1
 gain2       0.9190      0.9195      0.9170      code 2
@@ -291,9 +291,9 @@ gain5       1.0404      1.0408      1.0390      code 5
 gain6       1.0806      1.0810      1.0787      code 6
 gain7       1.1210      1.1217      1.1178      code 7
 kripple     -1.86       -3.75       -0.36       mean shift per ripple power (ppm/mV^2)
-iddq        1.876       1.831       1.922       own supply current at tnom, vnom (uA)
-iddq_tc     43.9        81.1        2.0         its temperature term (ppm/K)
-iddq_line   6.10        6.67        5.41        its line sensitivity (%/V)
+iddq        1.876       1.832       1.922       own supply current at tnom, vnom (uA)
+iddq_tc     43.9        83.2        2.0         its temperature term (ppm/K)
+iddq_line   6.10        6.65        5.41        its line sensitivity (%/V)
 ==========  ==========  ==========  ==========  ==========================================
 
 gain4 is 1 by definition. A negative kripple means that ripple lowers the
@@ -302,7 +302,7 @@ units (A, 1/K, 1/K^2, 1/V, 1/mV^2). At the temperatures that the fit does not us
 model lies within 0.031 % (tt), 0.030 % (ss_cold) and 0.031 % (ff_hot) of
 the transistors, which is row model_agreement. At the fit's own four
 temperatures it lies within 0.03 %. Across 0 to 70 C the model's drift is
-0.93, 0.97 and 0.88 %, against 0.95, 1.00 and 0.90 % from the temp bench
+0.93, 0.98 and 0.88 %, against 0.95, 1.00 and 0.90 % from the temp bench
 on the transistors. The quadratic leaves a residual of up to 0.03 % of the
 current, which is the size of that difference.
 

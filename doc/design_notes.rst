@@ -651,15 +651,30 @@ Model bench logs.
   0.1 % from its power-up, and it runs its temp, line, trim and ripple decks
   side by side.
 
+Start-up file read half written.
+  The clean-clone CI runs D (commit 314e7a0) and E (commit 56099ec) gave
+  identical transistor figures but different model figures at one corner
+  each (model_drift 0.968521 against 0.979297 % at
+  ss_cold in run D, 0.92786 against 0.927773 % at tt in run E). The model
+  bench wrote ngspice's start-up file into its folder before each deck, and
+  with its four decks started side by side one ngspice could read the file
+  while another thread rewrote it, and run without the sign-off's
+  settings. ``signoff sim`` of the model bench at ss_cold with a start-up
+  file that holds only num_threads gives exactly run D's 0.968521 % and
+  0.0299475 %. The file is now staged under its own name and moved into
+  place in one step, and run F agrees with the full settings at every
+  corner.
+
 Figures before and after, each cell the figure before and then after the
 change. Before is ``signoff sim signoff/azuref.toml`` of the benches at the
 three corners with ``--samples 0`` on commit e708cf8 (the start-up bench in
-a second run), and after is run D, the clean-clone CI run of commit 314e7a0,
-except the op bench at ss_cold and ff_hot, which run D does not run and
-which comes from ``signoff sim`` on the same commit. The wall times are
-those of the run folders. Both sides shared the 8 cores with other runs,
-run D with the model bench's four decks and the drawn-block configurations,
-so they show the scale of each change rather than exact figures. The
+a second run), and after is run F, the clean-clone CI run of commit 8a017ec,
+except the op bench at ss_cold and ff_hot, which run F does not run and
+which comes from ``signoff sim`` of the same bench on commit 314e7a0. The
+wall times are those of the run folders. Both sides shared the 8 cores with
+other runs, run F with the model bench's four decks and the drawn-block
+configurations, so they show the scale of each change rather than exact
+figures. The
 start-up time is the longest of the four runs at a corner.
 
 .. list-table::
@@ -674,7 +689,7 @@ start-up time is the longest of the four runs at a corner.
      - 100.505, 100.505
      - 99.4877, 99.4878
      - 102.463, 102.464
-     - 49, 21 / 42, 15 / 180, 61
+     - 49, 14 / 42, 15 / 180, 61
    * - op, supply current (uA)
      - 2.17240, 2.17242
      - 2.12994, 2.12997
@@ -684,17 +699,17 @@ start-up time is the longest of the four runs at a corner.
      - 0.94889, 0.94891
      - 1.00313, 1.00312
      - 0.89826, 0.89828
-     - 773, 55 / 725, 27 / 757, 89
+     - 773, 42 / 725, 18 / 757, 87
    * - line, line_regulation (%)
      - 0.05880, 0.05880
      - 0.01612, 0.01612
      - 0.07574, 0.07574
-     - 47, 26 / 32, 19 / 101, 77
+     - 47, 19 / 32, 16 / 101, 56
    * - trim, iout_trimmed (%)
      - 0.5063, 0.5048
      - 0.5103, 0.5123
      - 2.0406, 2.0374
-     - 73, 28 / 63, 28 / 171, 133
+     - 73, 20 / 63, 21 / 171, 103
    * - trim, trim_range and trim_step (%)
      - 28.263, 28.265 and 4.0570, 4.0538
      - 28.325, 28.327 and 4.0756, 4.0771
@@ -704,17 +719,17 @@ start-up time is the longest of the four runs at a corner.
      - 0.0680, 0.1146
      - 0.2222, 0.2310
      - 0.0020, 0.0220
-     - 263, 145 / 234, 136 / 282, 195
+     - 263, 109 / 234, 111 / 282, 144
    * - psr, supply_sensitivity (%/V)
      - 87.133, 87.105
      - 268.05 at 34.4 nA, 98.846
      - 75.977, 75.977
-     - 1, 22 / 25, 16 / 8, 72
+     - 1, 18 / 25, 13 / 8, 56
    * - startup, startup_settle (us)
      - 174.21, 174.20
      - 191.97, 191.94
      - 196.72, 196.70
-     - 118, 101 / 91, 63 / 345, 525
+     - 118, 58 / 91, 35 / 345, 319
    * - startup, startup_dead (us) and startup_peak (nA)
      - 7.252, 7.252 and 176.9, 176.9
      - 9.743, 9.743 and 188.1, 188.1
@@ -724,12 +739,12 @@ start-up time is the longest of the four runs at a corner.
      - 77.494, 77.494
      - 84.729, 84.732
      - 62.351, 62.351
-     - 5, 33 / 7, 19 / 1, 41
+     - 5, 25 / 7, 15 / 1, 33
    * - handover, phase_margin_release (deg)
      - 69.139, 69.145
      - no figure, 83.530
      - 57.013, 57.013
-     - 69, 65 / 247, 47 / 5, 74
+     - 69, 58 / 247, 31 / 5, 60
    * - handover, phase_margin_low (deg)
      - 83.735, 83.731
      - no figure, 87.415
@@ -739,16 +754,16 @@ start-up time is the longest of the four runs at a corner.
      - 30.710, 30.711
      - 33.366, 33.366
      - 27.197, 27.197
-     - 1, 39 / 3, 25 / 10, 76
+     - 1, 20 / 3, 20 / 10, 54
    * - model, model_agreement (%)
      - 0.03042, 0.03057
-     - 0.02993, 0.02995
+     - 0.02993, 0.02991
      - 0.03114, 0.03100
-     - 738, 266 / 657, 253 / 884, 318
+     - 738, 175 / 657, 166 / 884, 201
    * - model, model_drift (%)
      - 0.92773, 0.92777
-     - 0.97919, 0.96852
-     - 0.87710, 0.87773
+     - 0.97919, 0.97930
+     - 0.87710, 0.87772
      -
 
 Every current moved by at most 0.002 % and every drift by less than 0.02
@@ -762,19 +777,21 @@ mean over 20 to 60 us after the start holds more of that ring than the mean
 over 20 to 100 us, so the present figure reads higher. It stays below an
 eighth of the 2 % limit. The model's ripple term is fitted on the same
 window and moved with it. The phase margins moved by at most 0.006 degrees.
-The faults check of run D catches the swapped amplifier inputs at 226.8 nA
+The faults check of run F catches the swapped amplifier inputs at 226.8 nA
 (the op bench now reads 0.6 ms into the run-away, against 118.1 nA at
-1.4 ms in run A) and the MD2 feed at 4.48 to 4.87 % of model drift.
+1.4 ms in run A) and the MD2 feed at 4.47 to 4.87 % of model drift.
 
-``.ci/run`` on a clean clone of commit 314e7a0 with an empty HOME (run D)
-passed on 2026-12-25 in 16 min 51 s on 8 cores, ``make test`` in
-1,010 s. The spec check of signoff/azuref.toml took 728 s and its faults
-check 262 s, and the two drawn-block configurations ran beside it and ended
-first. Their temp runs at a lower priority took 692 and 723 s of spec check.
-The last runs of the spec check were the model bench (253 to 318 s) and the
-start-up runs with the 1 ms ramp at ff_hot (up to 525 s), whose time goes
-into the ramp itself. Run C, the landing's CI run before this change, took
-3,141 s.
+``.ci/run`` on a clean clone of commit 8a017ec with an empty HOME (run F)
+passed on 2026-12-25 in 11 min 7 s on 8 cores, ``make test`` in 666 s.
+The spec check of signoff/azuref.toml took 496 s and its faults check
+154 s, and the two drawn-block configurations ran beside it and ended
+first, their spec checks at a lower priority in 476 and 512 s. The longest
+runs were the start-up runs with the 1 ms ramp at ff_hot (up to 319 s),
+whose time goes into the ramp itself, and the model bench (166 to 201 s).
+Clean-clone runs of nearly the same code on the same machine that day took
+16 min 51 s (run D, commit 314e7a0) and 14 min 45 s (run E, commit
+56099ec), so the time moves with the machine's load by about half. Run C,
+the landing's CI run before this change, took 3,141 s.
 
 Crossings
 ---------

@@ -25,7 +25,7 @@ doc/datasheet.rst is the user guide: pins, operating conditions, every figure at
 
 ## Results
 
-The figures below come from run D, the sign-off run of signoff/azuref.toml that `.ci/run` made through `make test` on a fresh clone of commit 314e7a0 with an empty HOME on 2026-12-25. The core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics with estimated wire loads. signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V, ss_cold is ss, 0 C, 1.62 V with high R and C, and ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows cover the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with ctrl held low until the rail reaches 1.62 V.
+The figures below come from run F, the sign-off run of signoff/azuref.toml that `.ci/run` made through `make test` on a fresh clone of commit 8a017ec with an empty HOME on 2026-12-25. The core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics with estimated wire loads. signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V, ss_cold is ss, 0 C, 1.62 V with high R and C, and ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows cover the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with ctrl held low until the rail reaches 1.62 V.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -57,14 +57,14 @@ The figures below come from run D, the sign-off run of signoff/azuref.toml that 
 | biasgen_area (stretch) | no limit | 22,427 um2 | | | layout | measured |
 | output_noise (own row, stretch) | no limit | 30.7 pA | 33.4 pA | 27.2 pA | core and bias generator extracted | measured, rms over 0.5 to 100 Hz from .noise |
 | model_agreement | at most 1 % | 0.031 % | 0.030 % | 0.031 % | Verilog-A model against extracted | met |
-| model_drift (own row) | at most 3 % | 0.93 % | 0.97 % | 0.88 % | Verilog-A model | met |
+| model_drift (own row) | at most 3 % | 0.93 % | 0.98 % | 0.88 % | Verilog-A model | met |
 | temp_drift_extracted, core run | at most 3 % | 0.95 % | 1.00 % | 0.90 % | core extracted, other blocks schematic | met, SIGNOFF PASS |
 | temp_drift_extracted, bias generator run | at most 3 % | 0.95 % | 1.00 % | 0.90 % | bias generator extracted, other blocks schematic | met, SIGNOFF PASS |
 | DRC and LVS, core and bias generator | zero errors, match | pass | | | layout | met |
 
 No release has been cut. signoff/pending holds one row that the sign-off reads, disturb_recover, which misses 150 us after the dip to 0.9 V for 20 us (152.6 to 157.6 us), and the rows of the parts that are not built yet. `signoff run signoff/azuref.toml` therefore ends in SIGNOFF OPEN, and `signoff run --release` fails. The start-up settles within the specification's 200 us everywhere but misses the 150 us target in five of its twelve cases after three recorded attempts (Design notes, Start-up as a timeline). The ripple_shift figures are means over 20 to 60 us after the ripple starts, which read higher than the 20 to 100 us of earlier runs (Design notes, Operating points and CI time).
 
-Faults: the swapped amplifier inputs fail iout_typical (226.8 nA), MD2 fed from five pg units instead of twenty fails model_drift (4.48 to 4.87 %), and the dropped MR unit fails LVS, each in the faults check of run D. The crossings of the ranges in the Design notes were run on the first release's start-up and have not been rerun.
+Faults: the swapped amplifier inputs fail iout_typical (226.8 nA), MD2 fed from five pg units instead of twenty fails model_drift (4.47 to 4.87 %), and the dropped MR unit fails LVS, each in the faults check of run F. The crossings of the ranges in the Design notes were run on the first release's start-up and have not been rerun.
 
 ## Pins
 
@@ -119,4 +119,4 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 
 Two parts of the specification are not built yet: the start-up trim search and the second 10 nA range, which it places in later releases. The trim search brings the first logic, and with it the logic items of the sign-off (a self-checking testbench, an Icarus reset test that fails on any unknown output, the kit's stock OpenROAD flow and a planted logic fault). Each of these parts stands as its own row in signoff/pending, under a key with no colon, until it lands.
 
-`.ci/run` on a fresh clone of 314e7a0 with an empty HOME (run D) passed on 2026-12-25 on an 8-core machine in 16 min 51 s, `make test` in 1,010 s. The spec check of signoff/azuref.toml took 728 s and its faults check 262 s, and the two drawn-block configurations ran beside it and ended first. The longest runs are the model bench (253 to 318 s) and the start-up runs with the 1 ms ramp at ff_hot (up to 525 s).
+`.ci/run` on a fresh clone of 8a017ec with an empty HOME (run F) passed on 2026-12-25 on an 8-core machine in 11 min 7 s, `make test` in 666 s. The spec check of signoff/azuref.toml took 496 s and its faults check 154 s, and the two drawn-block configurations ran beside it and ended first. The longest runs are the start-up runs with the 1 ms ramp at ff_hot (up to 319 s) and the model bench (166 to 201 s). Two clean-clone runs of nearly the same code on the same machine earlier that day took 14 min 45 s and 16 min 51 s, so the time varies with the machine's load by about half.
