@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CORES ?= $(shell nproc)
-BENCHES := op trim temp line ripple psr startup disturb loop handover noise
+BENCHES := op trim temp line ripple psr startup startup_step disturb step loop handover noise
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -11,7 +11,7 @@ LAYOUTS := build/layout/azuref_core.gds build/layout/azuref_biasgen.gds
 
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
 
-.PHONY: sim test pytest signoff layout crossings startup-mismatch overdrive model model-sweep plots $(BENCHES)
+.PHONY: sim test pytest signoff layout crossings startup-mismatch dip overdrive model model-sweep plots $(BENCHES)
 
 # main job: output and supply currents at tt
 sim: layout
@@ -65,7 +65,11 @@ crossings: layout
 
 # start-up with 10 mismatch samples at the skewed corners, outside CI
 startup-mismatch: layout
-	signoff sim signoff/azuref.toml startup --corner ss_cold,ff_hot --samples 10 --at ramp=1u --out build/startup_mismatch
+	signoff sim signoff/azuref.toml startup --corner ss_cold,ff_hot --samples 10 --at vdd=1.62,1.98 --at ramp=1u --out build/startup_mismatch
+
+# supply dips of every depth and width at the skewed corners, outside CI
+dip: layout
+	signoff sim signoff/azuref.toml dip --corner ss_cold,ff_hot --at depth=0.6,0.9,1.0,1.3 --at width=2u,20u,50u --samples 0 --out build/dip
 
 # Verilog-A model fitted at one corner, for example: make model CORNER=ss_cold
 model:

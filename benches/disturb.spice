@@ -7,14 +7,16 @@ azuref supply disturbances
 
 * supply through its source impedance
 * Power-up and settling, a 5 us dip to 1.2 V at 300 us, a 20 us dip to 0.9 V
-* at 600 us, the low rail at 900 us, a step to 1.98 V at 1.2 ms and back to
-* 1.62 V at 1.5 ms, each on a 1 us edge. The post takes the same times.
+* at 600 us, a 50 us dip to 1.0 V at 900 us, the low rail at 1.2 ms, a step
+* to 1.98 V at 1.5 ms and back to 1.62 V at 1.8 ms, each on a 1 us edge.
+* The post takes the same times.
 vsup vsrc 0 pwl(0 0 10u {vdd}
 + 300u {vdd} 301u 1.2 306u 1.2 307u {vdd}
 + 600u {vdd} 601u 0.9 621u 0.9 622u {vdd}
-+ 900u {vdd} 901u 1.62
-+ 1200u 1.62 1201u 1.98
-+ 1500u 1.98 1501u 1.62)
++ 900u {vdd} 901u 1.0 951u 1.0 952u {vdd}
++ 1200u {vdd} 1201u 1.62
++ 1500u 1.62 1501u 1.98
++ 1800u 1.98 1801u 1.62)
 rsup vsrc vdd 10
 
 * trim code 4
@@ -35,7 +37,7 @@ xload3 load3 0 azuref_tail_load
 set wr_singlescale
 set wr_vecnames
 save v(vsrc) i(vmeas1) i(vmeas2) i(vmeas3) v(xdut.hold)
-tran 0.5u 1.8m
+tran 0.5u 2.1m
 
 * write the rail at the source, the outputs and the start-up hold
 let vdd = v(vsrc)

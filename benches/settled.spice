@@ -22,10 +22,12 @@
 + v(xdut.vbias)={set_vbias} v(xdut.xbias.nt)={set_nt} v(xdut.xbias.v0)={set_v0}
 + v(xdut.xbias.v1)={set_v1} v(xdut.xbias.v2)={set_v2} v(xdut.xmirror.cascode_gate)={set_cascode}
 
-* start-up released: sense low, both timers run out, hold and casdown low
+* start-up released: sense low, both timers run out, hold and casdown low,
+* the collapse sensor on and pgood set
 .nodeset v(xdut.xstart.sense)=0 v(xdut.xstart.armb)={vdd} v(xdut.xstart.armed)=0
 + v(xdut.xstart.clo)=0 v(xdut.xstart.t1)={vdd} v(xdut.xstart.b1)=0
 + v(xdut.xstart.boostb)={vdd} v(xdut.xstart.boost)=0 v(xdut.xstart.t2)={vdd}
 + v(xdut.xstart.h1)=0 v(xdut.xstart.h2)={vdd} v(xdut.hold)=0
 + v(xdut.xstart.holdb)={vdd} v(xdut.casdown)=0 v(xdut.xstart.hg)=0
-+ v(xdut.xstart.hsrc)=0 v(xdut.xstart.hm)={set_hm}
++ v(xdut.xstart.hsrc)=0 v(xdut.xstart.hm)={set_hm} v(xdut.xstart.uvd)={vdd}
++ v(xdut.xstart.pgoodb)=0 v(xdut.xstart.pgood)={vdd}

@@ -12,7 +12,8 @@ azuref start-up
 
 * one supply ramp feeds both copies through their own 10 ohm
 vsup vsrc 0 pwl(0 0 {ramp} {vdd})
-rsupfree vsrc vddfree 10
+rsupfree vsrc freesup 10
+vfreesup freesup vddfree 0
 rsupheld vsrc vddheld 10
 
 * free start from all nodes at 0
@@ -51,18 +52,26 @@ xhold ctrl holdgate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vsrc) i(vfree1) i(vfree2) i(vfree3) i(vheld1) i(vheld2) i(vheld3)
+save v(vsrc) i(vfreesup) i(vfree1) i(vfree2) i(vfree3) i(vheld1) i(vheld2) i(vheld3)
+save v(xfree.hold) v(xfree.vbias) v(xfree.va) v(xfree.vb) v(hold) v(vbias) v(va) v(vb)
 tran 0.5u $&tstop
 
 * write each start as its own file, with the rail taken at the source
+* The held copy goes first because its hold, vbias, va and vb are top-level
+* nets, whose vectors the free copy's columns of the same names replace.
 let vdd = v(vsrc)
-let i1 = i(vfree1)
-let i2 = i(vfree2)
-let i3 = i(vfree3)
-wrdata startup_free.dat vdd i1 i2 i3
 let i1 = i(vheld1)
 let i2 = i(vheld2)
 let i3 = i(vheld3)
-wrdata startup_held.dat vdd i1 i2 i3
+let vba = v(vb) - v(va)
+wrdata startup_held.dat vdd i1 i2 i3 hold vbias vba
+let i1 = i(vfree1)
+let i2 = i(vfree2)
+let i3 = i(vfree3)
+let hold = v(xfree.hold)
+let vbias = v(xfree.vbias)
+let vba = v(xfree.vb) - v(xfree.va)
+let idd = i(vfreesup)
+wrdata startup_free.dat vdd i1 i2 i3 hold vbias vba idd
 .endc
 .end

@@ -383,6 +383,57 @@ def rearmed(t, vdd, hold, start, stop):
     return int(np.any(level > 0.5 * rail))
 
 
+def rail_return(t, vdd, start, window=20e-6, least=1e-3):
+    t, vdd = check_transient(t, vdd, "vdd")
+    if not t[0] <= start - window:
+        raise MeasureError(f"dip at {start * 1e6:g} us leaves no {window * 1e6:g} us before it to settle")
+    check_flat(t, vdd, start - window, start, f"in the {window * 1e6:g} us before the dip at {start * 1e6:g} us")
+    level = float(np.interp(start, t, vdd))
+
+    # Find the bottom of the dip, then the rail's first return to its level
+    after = np.flatnonzero(t > start)
+    if not after.size:
+        raise MeasureError(f"run ends at {t[-1]:g} s, before the dip at {start:g} s")
+    bottom = int(after[np.argmin(vdd[after])])
+    if level - vdd[bottom] < least:
+        raise MeasureError(f"vdd does not fall below {level:g} V after {start:g} s, so the dip is not in the run")
+    try:
+        return rail_crossing(t[bottom:], vdd[bottom:], level)
+    except MeasureError:
+        raise MeasureError(f"vdd does not return to {level:g} V after the dip at {start:g} s") from None
+
+
+# Offset step
+
+def check_step(t, offset, start, end, window=20e-6, limit=1e-5):
+    t, offset = check_transient(t, offset, "offset")
+    if not t[0] <= start - window < start < end < t[-1] - window:
+        raise MeasureError(f"step from {start:g} to {end:g} s leaves less than {window * 1e6:g} us "
+                           f"on either side in the run {t[0]:g} to {t[-1]:g} s")
+
+    # The flat spans catch step times that do not match the deck
+    check_flat(t, offset, start - window, start, "in the offset before the step", limit)
+    check_flat(t, offset, end, t[-1], "in the offset after the step", limit)
+    size = float(np.interp(end, t, offset) - np.interp(start, t, offset))
+    if abs(size) < 10 * limit:
+        raise MeasureError(f"offset moves {size:g} V over the step, so the step is not in the run")
+    return size
+
+
+def step_response(t, y, start, window=20e-6, tol=0.01):
+    t, y = check_transient(t, y, "output")
+    if not start < t[-1] - window:
+        raise MeasureError(f"step at {start:g} s leaves less than {window * 1e6:g} us to settle before {t[-1]:g} s")
+    before = window_mean(t, y, start - window, start)
+    settled = window_mean(t, y, t[-1] - window, t[-1])
+    if before <= 0:
+        raise MeasureError(f"output is {before:g} before the step, not positive")
+    if settled <= 0:
+        raise MeasureError(f"output settles at {settled:g} after the step, not positive")
+    entry = band_entry(t, y, start, t[-1], settled, tol)
+    return entry - start, (settled - before) / before * 100, before
+
+
 # Trim
 
 def trim_figures(codes, currents, target=TARGET_A):
@@ -466,32 +517,85 @@ def run_ripple(args, folder):
     return [("shift_pct", shift_pct(t, table[output], args.quiet, args.ripple)) for output in OUTPUTS]
 
 
+def handover(t, vdd, hold, y, vbias, vba, before=0.5e-6, after=2e-6, tail=0.02):
+    t, hold = check_transient(t, hold, "hold")
+    high = np.flatnonzero(hold > 0.5 * np.asarray(vdd, dtype=float))
+    if high.size == 0:
+        raise MeasureError("hold is never above half the rail, so the start-up never held")
+    last = int(high[-1])
+    if last + 1 >= t.size:
+        raise MeasureError("hold is still high at the end of the run")
+    release = float(t[last + 1])
+    if release + after > t[-1] or release - before < t[0]:
+        raise MeasureError(f"hand-over at {release:g} s leaves no window in the run")
+
+    # Compare the held state with the settled one
+    final = final_value(t, y, tail)
+    if final <= 0:
+        raise MeasureError(f"final output {final:g} is not positive")
+    held = float(np.interp(release - before, t, y))
+    released = float(np.interp(release + after, t, y))
+    return {
+        "release_s": release,
+        "held_error_pct": (held / final - 1) * 100,
+        "vbias_error_mv": (float(np.interp(release - before, t, vbias)) - final_value(t, vbias, tail)) * 1e3,
+        "vba_error_mv": (float(np.interp(release - before, t, vba)) - final_value(t, vba, tail)) * 1e3,
+        "release_step_pct": (released - held) / final * 100,
+    }
+
+
 def run_startup(args, folder):
     settles = []
     finals = []
     deads = []
     peaks = []
+    worst = {}
+    supply_peak = None
     for name in args.files:
-        table = load(folder, name, ("time", "vdd") + OUTPUTS, 5)
+        table = load(folder, name, ("time", "vdd") + OUTPUTS + ("hold", "vbias", "vba"), 5)
+        file_worst = {}
         t = table["time"]
         outputs = [table[output] for output in OUTPUTS]
         for output in OUTPUTS:
             try:
                 settles.append(settle_time(t, table["vdd"], table[output]))
                 finals.append(final_value(t, table[output]))
+                figures = handover(t, table["vdd"], table["hold"], table[output], table["vbias"], table["vba"])
             except MeasureError as error:
                 raise MeasureError(f"{name} {output}: {error}") from None
+            for key, value in figures.items():
+                if key != "release_s" and (key not in worst or abs(value) > abs(worst[key])):
+                    worst[key] = value
+                if key != "release_s" and (key not in file_worst or abs(value) > abs(file_worst[key])):
+                    file_worst[key] = value
         try:
             deads.append(dead_time(t, table["vdd"], outputs))
             peaks.append(peak_value(t, outputs))
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
-        progress(f"{name}: longest dead span {deads[-1] * 1e6:.4g} us, peak {peaks[-1] * 1e9:.4g} nA")
+        progress(f"{name}: hand-over at {figures['release_s'] * 1e6:.4g} us, held {file_worst['held_error_pct']:+.3g}%, "
+                 f"vbias {file_worst['vbias_error_mv']:+.3g} mV, vb - va {file_worst['vba_error_mv']:+.3g} mV, "
+                 f"longest dead span {deads[-1] * 1e6:.4g} us, peak {peaks[-1] * 1e9:.4g} nA")
+
+        # Take the supply current of the copy that has a meter
+        if name == args.supply_file:
+            supply = load(folder, name, ("time", "idd"), 5)["idd"]
+            settled = final_value(t, supply)
+            if settled <= 0:
+                raise MeasureError(f"{name}: settled supply current {settled:g} A is not positive")
+            supply_peak = float(np.max(supply))
+    if supply_peak is None:
+        raise MeasureError(f"supply file {args.supply_file} is not among the runs' files")
     return [
         ("settle_us", max(settles) * 1e6),
         ("iout_end_na", min(finals) * 1e9),
         ("dead_us", max(deads) * 1e6),
         ("peak_na", max(peaks) * 1e9),
+        ("held_error_pct", abs(worst["held_error_pct"])),
+        ("vbias_error_mv", abs(worst["vbias_error_mv"])),
+        ("vba_error_mv", abs(worst["vba_error_mv"])),
+        ("release_step_pct", abs(worst["release_step_pct"])),
+        ("supply_peak_ua", supply_peak * 1e6),
     ]
 
 
@@ -522,6 +626,42 @@ def run_disturb(args, folder):
     return lines + [("rearm_dip", rearm_dip), ("rearm_step", rearm_step)]
 
 
+def run_dip(args, folder):
+    table = load(folder, "dip.dat", ("time", "vdd") + OUTPUTS + ("hold",), 5)
+    t = table["time"]
+    vdd = table["vdd"]
+
+    # Take the dip's end from the rail, because its width is a deck parameter
+    end = rail_return(t, vdd, args.start)
+    event = Event("dip", args.start, end)
+    progress(f"{event}: rail back at {end * 1e6:.4g} us")
+
+    _, times = recovery_times(t, vdd, [table[output] for output in OUTPUTS], [event])
+    progress(f"{event}: recovered {times[0] * 1e6:.4g} us after the rail is back")
+    return [("recover_us", times[0] * 1e6), ("rearm", rearmed(t, vdd, table["hold"], args.start, t[-1]))]
+
+
+def run_step(args, folder):
+    table = load(folder, "step.dat", ("time", "offset") + OUTPUTS, 5)
+    t = table["time"]
+    size = check_step(t, table["offset"], *args.step)
+    progress(f"offset step of {size * 1e3:.4g} mV at {args.step[0] * 1e6:g} us")
+
+    # Keep the slowest output
+    worst = None
+    for output in OUTPUTS:
+        try:
+            figures = step_response(t, table[output], args.step[0])
+        except MeasureError as error:
+            raise MeasureError(f"{output}: {error}") from None
+        progress(f"{output}: settled {figures[0] * 1e6:.4g} us after the step, moved {figures[1]:.4g}%")
+        if worst is None or figures[0] > worst[0]:
+            worst = figures
+
+    time, move, before = worst
+    return [("step_us", time * 1e6), ("step_move_pct", move), ("iout_before_na", before * 1e9)]
+
+
 def run_trim(args, folder):
     table = load(folder, "trim.dat", ("code",) + OUTPUTS, len(TRIM_CODES))
     figures = trim_figures(table["code"], [table[output] for output in OUTPUTS])
@@ -546,6 +686,7 @@ def build_parser():
 
     startup = commands.add_parser("startup", help="settling, end current, dead span and peak of start-up runs")
     startup.add_argument("--files", nargs="+", required=True, metavar="FILE")
+    startup.add_argument("--supply-file", required=True, metavar="FILE", help="the file with an idd column")
     startup.set_defaults(handler=run_startup)
 
     disturb = commands.add_parser("disturb", help="recovery and re-arming after the supply events in disturb.dat")
@@ -553,6 +694,14 @@ def build_parser():
     disturb.add_argument("--level", nargs=2, type=float, action="append", default=[], metavar=("START", "END"))
     disturb.add_argument("--step", nargs=2, type=float, required=True, metavar=("START", "END"))
     disturb.set_defaults(handler=run_disturb)
+
+    dip = commands.add_parser("dip", help="recovery and re-arming after the supply dip in dip.dat")
+    dip.add_argument("--start", type=float, required=True, metavar="START")
+    dip.set_defaults(handler=run_dip)
+
+    step = commands.add_parser("step", help="settling after the offset step in step.dat")
+    step.add_argument("--step", nargs=2, type=float, required=True, metavar=("START", "END"))
+    step.set_defaults(handler=run_step)
 
     commands.add_parser("trim", help="trim code figures from trim.dat").set_defaults(handler=run_trim)
     return parser

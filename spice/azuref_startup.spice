@@ -151,16 +151,43 @@ xbt bs hg bt vss sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=2.78 ps=2
 xbtsw bt boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbias precharge follower
-* The follower lifts vbias to about 0.85 V, below its working level at
-* every corner, so it stops sourcing before the bias generator takes over.
+* The follower lifts vbias to about 0.95 V at 1.62 V, so the hold starts
+* with vbias near its working level. It follows the hold reference up to
+* 1.2 V at 1.98 V, and it is off once the boost ends.
 xpv vp hm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpvsw vg boostb vp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xns vg vg vr vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the follower
 xnr0 vr vr vr1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnr1 vr1 vr vr2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnr2 vr2 vr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr2 vr2 vr vr3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr3 vr3 vr vr4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr4 vr4 vr vr5 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr5 vr5 vr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnf vdd vg vbias vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvgoff vg boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* re-arm on a collapsed bias
+* A brown-out can leave the core half alive with sense low. When the rail
+* comes within about 0.4 V of vbias the sensor stops, the leak pulls uvd
+* low and xre lifts sense, so the start-up runs again as on power-up. The
+* re-arm needs pgood, which is set once the sensor has seen a working
+* rail after the release and cleared while hold is high, so that a slow
+* ramp that releases below 1.5 V does not re-arm itself.
+xuvf vdd vbias uvs vss sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ uvs sits a V_GS below vbias
+xuvs uvs va vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xuvp uvd uvs vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ on while vdd - vbias is above about 0.4 V
+xuvl uvd ctrl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ a few nA, in ratio to the core current
+xre sense uvd re vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreg re pgoodb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pgood latch
+xpgs pgoodb uvd pgs vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xpgs2 pgs holdb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xpgr pgoodb holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xpgip pgood pgoodb vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xpgin pgood pgoodb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpgkp pgoodb pgood vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keepers, overridden by set and clear
+xpgkn pgoodb pgood vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * release clean-up
 xhgoff hg holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the diodes alone discharge hg too slowly
@@ -188,4 +215,7 @@ cwire_holdb holdb vss 8.7f
 cwire_hg hg vss 8.7f
 cwire_hm hm vss 8.7f
 cwire_hsrc hsrc vss 8.7f
+cwire_uvs uvs vss 8.7f
+cwire_uvd uvd vss 8.7f
+cwire_pgoodb pgoodb vss 8.7f
 .ends azuref_startup

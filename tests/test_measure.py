@@ -215,6 +215,63 @@ def test_peak_finds_one_sample_spike():
     assert measure.peak_value(t, [flat, spike, flat]) == pytest.approx(150 * NA, rel=1e-12)
 
 
+# Start-up hand-over
+
+HOLD_FALL = [(0.0, 0.0), (10.0, 1.8), (49.95, 1.8), (49.97, 0.0), (100.0, 0.0)]
+
+
+def handover_run(hold_knots=HOLD_FALL, output_knots=None, end=100.0):
+    # Sample every 0.1 us with the rail up at 10 us and the output stepping up after 50 us
+    t = np.linspace(0, end * US, int(round(end * 10)) + 1)
+    vdd = np.minimum(1.8, 1.8 * t / (10 * US))
+    if output_knots is None:
+        output_knots = [(0.0, 90.0), (50.0, 90.0), (51.0, 100.0), (end, 100.0)]
+    output = pwl(output_knots, t) * NA
+    vbias = pwl([(0.0, 0.5), (60.0, 0.62), (end, 0.62)], t)
+    vba = pwl([(0.0, 10.0), (end, 10.0 - 0.1 * end)], t) * 1e-3
+    return t, vdd, pwl(hold_knots, t), output, vbias, vba
+
+
+@pytest.mark.parametrize("hold_knots", [
+    HOLD_FALL,
+    [(0.0, 0.0), (10.0, 1.8), (20.0, 1.8), (20.05, 0.0), (49.85, 0.0), (49.87, 1.8), (49.95, 1.8), (49.97, 0.0),
+     (100.0, 0.0)],
+])
+def test_handover_takes_sample_after_last_high(hold_knots):
+    figures = measure.handover(*handover_run(hold_knots))
+
+    # hold crosses 0.9 V at 49.96 us, between the samples at 49.9 and 50 us
+    assert figures["release_s"] == pytest.approx(50 * US, rel=1e-9)
+
+    # The output is 90 nA at 49.5 us and 100 nA at 52 us and at the end
+    assert figures["held_error_pct"] == pytest.approx(-10.0, rel=1e-9)
+    assert figures["release_step_pct"] == pytest.approx(10.0, rel=1e-9)
+
+    # vbias is 0.5 + 0.12 * 49.5 / 60 V at 49.5 us and ends at 0.62 V
+    assert figures["vbias_error_mv"] == pytest.approx((0.5 + 0.12 * 49.5 / 60 - 0.62) * 1e3, rel=1e-9)
+
+    # vb - va falls by 0.1 mV per us, so its tail mean is its value at 99 us
+    assert figures["vba_error_mv"] == pytest.approx((10 - 4.95) - (10 - 9.9), rel=1e-9)
+
+
+@pytest.mark.parametrize("hold_knots, message", [
+    ([(0.0, 0.0), (10.0, 0.85), (100.0, 0.85)], "never above half the rail"),
+    ([(0.0, 0.0), (10.0, 1.8), (100.0, 1.8)], "still high at the end"),
+    ([(0.0, 0.0), (10.0, 1.8), (98.95, 1.8), (98.97, 0.0), (100.0, 0.0)], "leaves no window"),
+    ([(0.0, 1.8), (0.15, 1.8), (0.17, 0.0), (100.0, 0.0)], "leaves no window"),
+])
+def test_handover_with_bad_hold_fails(hold_knots, message):
+    # hold at 0.85 V stays below half of 1.8 V, and the last two release at 99 and 0.2 us
+    with pytest.raises(MeasureError, match=message):
+        measure.handover(*handover_run(hold_knots))
+
+
+def test_handover_with_dead_output_fails():
+    dead = [(0.0, 90.0), (50.0, 90.0), (51.0, 0.0), (100.0, 0.0)]
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.handover(*handover_run(output_knots=dead))
+
+
 # Supply disturbances
 
 def disturbed_output(recover_us, settled=100.0, low=50.0, end=300.0):
@@ -301,6 +358,116 @@ def test_rearm_watches_step_to_end(pulse_us, level, expected):
     hold = [(0.0, 0.0), (pulse_us - 0.2, 0.0), (pulse_us, level), (pulse_us + 0.2, 0.0), (300.0, 0.0)]
     t, vdd, _, hold = disturb_grid([], hold=hold)
     assert measure.rearmed(t, vdd, hold, 200 * US, t[-1]) == expected
+
+
+# Supply dip
+
+def dip_run(width=20.0, depth=1.0, tau=10.0, drop=40.0, end=None, spacing=0.05):
+    # Fall at 300 us, come back at 302 us + width, then settle with tau us
+    back = 302.0 + width
+    end = back + 300.0 if end is None else end
+    rail = [(0.0, 0.0), (10.0, 1.8), (300.0, 1.8), (301.0, depth), (301.0 + width, depth), (back, 1.8), (end, 1.8)]
+    t = np.unique(np.concatenate((np.arange(0.0, end, spacing), [time for time, _ in rail]))) * US
+    vdd = pwl(rail, t)
+    output = pwl([(0.0, 100.0), (300.0, 100.0), (301.0, 100.0 - drop), (end, 100.0 - drop)], t)
+    recovering = t > back * US
+    output[recovering] = 100.0 - drop * np.exp(-(t[recovering] / US - back) / tau)
+    return t, vdd, output * NA
+
+
+@pytest.mark.parametrize("width", [2.0, 20.0, 50.0])
+def test_rail_return_follows_dip_width(width):
+    t, vdd, _ = dip_run(width=width)
+    assert measure.rail_return(t, vdd, 300 * US) == pytest.approx((302 + width) * US, rel=1e-9)
+
+
+def test_dip_recovery_of_exponential():
+    # 60 nA after the dip, back within 1 nA of 100 nA after 10 * ln(40) us
+    t, vdd, output = dip_run()
+    end = measure.rail_return(t, vdd, 300 * US)
+    _, times = measure.recovery_times(t, vdd, [output] * 3, [measure.Event("dip", 300 * US, end)])
+    assert times[0] == pytest.approx(10 * math.log(40) * US, rel=1e-4)
+
+
+def test_rail_without_dip_fails():
+    t, vdd, _ = dip_run(depth=1.8)
+    with pytest.raises(MeasureError, match="dip is not in the run"):
+        measure.rail_return(t, vdd, 300 * US)
+
+
+def test_rail_that_stays_low_fails():
+    t, vdd, _ = dip_run(width=200.0)
+    early = t < 450 * US
+    with pytest.raises(MeasureError, match="does not return"):
+        measure.rail_return(t[early], vdd[early], 300 * US)
+
+
+def test_dip_start_off_the_rail_fails():
+    t, vdd, _ = dip_run()
+    with pytest.raises(MeasureError, match="do not match"):
+        measure.rail_return(t, vdd, 310 * US)
+
+
+# Offset step
+
+def step_run(move=6.0, tau=10.0, before=100.0, end=850.0, spacing=0.05):
+    # Offset steps by 2 mV from 600 to 601 us, and the output follows with tau us
+    t = np.unique(np.concatenate((np.arange(0.0, end, spacing), [600.0, 601.0, end]))) * US
+    offset = pwl([(0.0, 0.0), (600.0, 0.0), (601.0, 2e-3), (end, 2e-3)], t)
+    output = np.full_like(t, before)
+    after = t > 600 * US
+    output[after] = before + move * (1 - np.exp(-(t[after] / US - 600) / tau))
+    return t, offset, output * NA
+
+
+@pytest.mark.parametrize("move", [6.0, -6.0])
+def test_step_settling_of_exponential(move):
+    # The output reaches 1% of its new level when move * exp(-x / tau) = 0.01 * (100 + move)
+    t, _, output = step_run(move=move)
+    time, move_pct, before = measure.step_response(t, output, 600 * US)
+    assert time == pytest.approx(10 * math.log(abs(move) / (0.01 * (100 + move))) * US, rel=1e-4)
+    assert move_pct == pytest.approx(move, rel=1e-6)
+    assert before == pytest.approx(100 * NA, rel=1e-9)
+
+
+def test_step_inside_band_is_zero():
+    t, _, output = step_run(move=0.5)
+    assert measure.step_response(t, output, 600 * US)[0] == 0.0
+
+
+def test_ringing_after_step_fails():
+    t, _, output = step_run()
+    output = output * (1 + 0.05 * np.sin(2 * np.pi * t / (7 * US)))
+    with pytest.raises(MeasureError, match="still outside"):
+        measure.step_response(t, output, 600 * US)
+
+
+def test_dead_output_before_step_fails():
+    t, _, output = step_run(before=0.0, move=-1.0)
+    with pytest.raises(MeasureError, match="before the step, not positive"):
+        measure.step_response(t, output, 600 * US)
+
+
+def test_step_size_is_read_from_offset():
+    t, offset, _ = step_run()
+    assert measure.check_step(t, offset, 600 * US, 601 * US) == pytest.approx(2e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, end, message", [
+    (590 * US, 591 * US, "do not match"),
+    (610 * US, 611 * US, "do not match"),
+    (600 * US, 840 * US, "less than 20 us"),
+])
+def test_step_times_off_the_offset_fail(start, end, message):
+    t, offset, _ = step_run()
+    with pytest.raises(MeasureError, match=message):
+        measure.check_step(t, offset, start, end)
+
+
+def test_run_without_offset_step_fails():
+    t, offset, _ = step_run()
+    with pytest.raises(MeasureError, match="step is not in the run"):
+        measure.check_step(t, np.zeros_like(offset), 600 * US, 601 * US)
 
 
 # Trim
@@ -416,6 +583,10 @@ def run_command(tmp_path, *arguments, vdd="1.62", remove=None, change=None):
         assert old in text
         (folder / name).write_text(text.replace(old, new, 1))
 
+    return measure_in(folder, arguments, vdd)
+
+
+def measure_in(folder, arguments, vdd):
     # Run the command and collect its figures
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
     result = subprocess.run([sys.executable, "scripts/measure.py", *arguments], cwd=ROOT,
@@ -452,8 +623,11 @@ def test_command_ripple_with_swapped_windows_fails(tmp_path):
     assert figures == {}
 
 
+STARTUP = ("startup", "--files", "startup_free.dat", "startup_held.dat", "--supply-file", "startup_free.dat")
+
+
 def test_command_startup_takes_worst_over_files(tmp_path):
-    result, figures = run_command(tmp_path, "startup", "--files", "startup_free.dat", "startup_held.dat")
+    result, figures = run_command(tmp_path, *STARTUP)
     assert result.returncode == 0, result.stderr
 
     # Held i1 enters its band at 40 + 20 * 9 / 9.5 us, the rail reaches 1.62 V at 20 us
@@ -464,20 +638,51 @@ def test_command_startup_takes_worst_over_files(tmp_path):
     assert figures["dead_us"] == [0.0]
     assert figures["peak_na"] == pytest.approx([101.0], rel=1e-6)
 
+    # Held hold is last above 0.81 V at 20 us, so its hand-over is the 40 us row.
+    # Held i1 is 30 + 60 * 19.5 / 20 nA at 39.5 us and 90 + 9.5 * 2 / 20 nA at 42 us,
+    # and it ends at 100 nA.
+    held = 30 + 60 * 19.5 / 20
+    released = 90 + 9.5 * 2 / 20
+    assert figures["held_error_pct"] == pytest.approx([100 - held], rel=1e-6)
+    assert figures["release_step_pct"] == pytest.approx([released - held], rel=1e-6)
+
+    # Free vbias is 0.58 + 0.02 * 9.5 / 10 V at 19.5 us against 0.6 V at the end,
+    # and held vb - va is -30 + 20 * 19.5 / 20 mV at 39.5 us against 0.5 mV
+    assert figures["vbias_error_mv"] == pytest.approx([(0.6 - (0.58 + 0.02 * 9.5 / 10)) * 1e3], rel=1e-6)
+    assert figures["vba_error_mv"] == pytest.approx([0.5 - (-30 + 20 * 19.5 / 20)], rel=1e-6)
+
+    # Free idd peaks at 25 uA at 2 us
+    assert figures["supply_peak_ua"] == pytest.approx([25.0], rel=1e-6)
+
 
 def test_command_startup_single_file(tmp_path):
-    result, figures = run_command(tmp_path, "startup", "--files", "startup_free.dat")
+    result, figures = run_command(tmp_path, "startup", "--files", "startup_free.dat",
+                                  "--supply-file", "startup_free.dat")
     assert result.returncode == 0, result.stderr
 
     # Free i3 enters its band at 20 + 30 * 1.99 / 3 us, the rail reaches 1.62 V at 1.8 us
     assert figures["settle_us"] == pytest.approx([20 + 30 * 1.99 / 3 - 1.8], rel=1e-5)
     assert figures["iout_end_na"] == pytest.approx([99.0], rel=1e-6)
 
+    # Free hold is last above 0.9 V at 10 us, so the hand-over is the 20 us row.
+    # Free i3 is 90 + 8 * 9.5 / 10 nA at 19.5 us and 98 + 3 * 2 / 30 nA at 22 us,
+    # and it ends at 101 nA.
+    held = 90 + 8 * 9.5 / 10
+    released = 98 + 3 * 2 / 30
+    assert figures["held_error_pct"] == pytest.approx([(101 - held) / 101 * 100], rel=1e-6)
+    assert figures["release_step_pct"] == pytest.approx([(released - held) / 101 * 100], rel=1e-6)
+
+    # vbias is 0.58 + 0.02 * 9.5 / 10 V at 19.5 us against 0.6 V, and vb - va is
+    # 20 - 16 * 9.5 / 10 mV against 0.2 mV
+    assert figures["vbias_error_mv"] == pytest.approx([(0.6 - (0.58 + 0.02 * 9.5 / 10)) * 1e3], rel=1e-6)
+    assert figures["vba_error_mv"] == pytest.approx([20 - 16 * 9.5 / 10 - 0.2], rel=1e-6)
+    assert figures["supply_peak_ua"] == pytest.approx([25.0], rel=1e-6)
+
 
 def test_command_startup_dead_span(tmp_path):
-    row = "  1.00000000e-04  1.62000000e+00  1.00000000e-07  9.80000000e-08  9.70000000e-08\n"
-    result, figures = run_command(tmp_path, "startup", "--files", "startup_free.dat", "startup_held.dat",
-                                  change=("startup_held.dat", row, "  1.00000000e-04  1.62000000e+00  0 0 0\n"))
+    row = "  1.00000000e-04  1.62000000e+00  1.00000000e-07  9.80000000e-08  9.70000000e-08"
+    result, figures = run_command(tmp_path, *STARTUP,
+                                  change=("startup_held.dat", row, "  1.00000000e-04  1.62000000e+00  0 0 0"))
     assert result.returncode == 0, result.stderr
 
     # Held i1 falls from 99.5 nA at 60 us to 0 at 100 us and rises to 100 nA at
@@ -488,14 +693,44 @@ def test_command_startup_dead_span(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (("startup_held.dat", "  4.00000000e-05  1.62000000e+00", "  4.00000000e-05  1.62.00000e+00"), "not a number"),
-    (("startup_held.dat", "  9.70000000e-08\n  1.50000000e-04", "\n  1.50000000e-04"), "entries where the header"),
-    (("startup_free.dat", " i3\n", " i4\n"), "column i3 is missing"),
+    (("startup_held.dat", "  5.00000000e-04\n  1.50000000e-04", "\n  1.50000000e-04"), "entries where the header"),
+    (("startup_free.dat", " i3 ", " i4 "), "column i3 is missing"),
+    (("startup_held.dat", " hold ", " hole "), "column hold is missing"),
+    (("startup_free.dat", " vba ", " vab "), "column vba is missing"),
+    (("startup_free.dat", " idd\n", " iss\n"), "column idd is missing"),
 ])
 def test_command_startup_with_bad_file_fails(tmp_path, change, message):
-    result, figures = run_command(tmp_path, "startup", "--files", "startup_free.dat", "startup_held.dat",
-                                  change=change)
+    result, figures = run_command(tmp_path, *STARTUP, change=change)
     assert result.returncode != 0
     assert message in result.stderr
+    assert figures == {}
+
+
+def test_command_startup_with_negative_supply_current_fails(tmp_path):
+    # Reverse the last idd sample, so the mean over 98 to 100 us is below 0
+    result, figures = run_command(tmp_path, *STARTUP,
+                                  change=("startup_free.dat", "  1.10000000e-06\n", " -1.10000000e-06\n"))
+    assert result.returncode != 0
+    assert "settled supply current" in result.stderr
+    assert "not positive" in result.stderr
+    assert figures == {}
+
+
+@pytest.mark.parametrize("files, supply, message", [
+    (("startup_free.dat", "startup_held.dat"), "startup_held.dat", "column idd is missing"),
+    (("startup_held.dat",), "startup_free.dat", "is not among the runs' files"),
+])
+def test_command_startup_with_wrong_supply_file_fails(tmp_path, files, supply, message):
+    result, figures = run_command(tmp_path, "startup", "--files", *files, "--supply-file", supply)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert figures == {}
+
+
+def test_command_startup_without_supply_file_fails(tmp_path):
+    result, figures = run_command(tmp_path, "startup", "--files", "startup_free.dat")
+    assert result.returncode != 0
+    assert "--supply-file" in result.stderr
     assert figures == {}
 
 
@@ -561,6 +796,95 @@ def test_command_disturb_missing_file_fails(tmp_path):
     assert figures == {}
 
 
+def run_table(tmp_path, name, columns, *arguments):
+    # Write the columns as ngspice's wrdata does and measure them
+    folder = tmp_path / "run"
+    folder.mkdir()
+    rows = np.column_stack(list(columns.values()))
+    lines = [" " + " ".join(columns)] + [" " + " ".join(f"{value: .10e}" for value in row) for row in rows]
+    write(folder / name, "\n".join(lines) + "\n")
+    return measure_in(folder, arguments, "1.8")
+
+
+DIP = ("dip", "--start", "300e-6")
+
+
+def dip_columns(hold_pulse=None, **dip):
+    t, vdd, output = dip_run(**dip)
+    hold = np.zeros_like(t)
+    if hold_pulse is not None:
+        hold[np.abs(t - hold_pulse * US) < 0.5 * US] = 1.5
+    slow = dip_run(tau=15.0, **dip)[2]
+    return {"time": t, "vdd": vdd, "i1": output, "i2": slow, "i3": output, "hold": hold}
+
+
+@pytest.mark.parametrize("width", [2.0, 50.0])
+def test_command_dip_takes_slowest_output(tmp_path, width):
+    result, figures = run_table(tmp_path, "dip.dat", dip_columns(width=width), *DIP)
+    assert result.returncode == 0, result.stderr
+
+    # i2 settles with 15 us, counted from the rail being back
+    assert figures["recover_us"] == pytest.approx([15 * math.log(40)], rel=1e-4)
+    assert figures["rearm"] == [0.0]
+
+
+@pytest.mark.parametrize("pulse_us, expected", [(250.0, 0), (310.0, 1), (500.0, 1)])
+def test_command_dip_rearm_after_dip_start(tmp_path, pulse_us, expected):
+    result, figures = run_table(tmp_path, "dip.dat", dip_columns(hold_pulse=pulse_us), *DIP)
+    assert result.returncode == 0, result.stderr
+    assert figures["rearm"] == [float(expected)]
+
+
+def test_command_dip_with_dead_output_fails(tmp_path):
+    columns = dip_columns()
+    columns["i3"] = np.where(columns["time"] > 301 * US, 0.0, columns["i3"])
+    result, figures = run_table(tmp_path, "dip.dat", columns, *DIP)
+    assert result.returncode != 0
+    assert "output 3 settles at" in result.stderr
+    assert figures == {}
+
+
+def test_command_dip_missing_hold_fails(tmp_path):
+    columns = dip_columns()
+    del columns["hold"]
+    result, figures = run_table(tmp_path, "dip.dat", columns, *DIP)
+    assert result.returncode != 0
+    assert "column hold is missing" in result.stderr
+    assert figures == {}
+
+
+STEP = ("step", "--step", "600e-6", "601e-6")
+
+
+def test_command_step_takes_slowest_output(tmp_path):
+    t, offset, output = step_run()
+    slow = step_run(move=-8.0, tau=12.0)[2]
+    columns = {"time": t, "offset": offset, "i1": output, "i2": output, "i3": slow}
+    result, figures = run_table(tmp_path, "step.dat", columns, *STEP)
+    assert result.returncode == 0, result.stderr
+
+    # i3 falls by 8% with 12 us and enters 1% of 92 nA after 12 * ln(8 / 0.92) us
+    assert figures["step_us"] == pytest.approx([12 * math.log(8 / 0.92)], rel=1e-4)
+    assert figures["step_move_pct"] == pytest.approx([-8.0], rel=1e-6)
+    assert figures["iout_before_na"] == pytest.approx([100.0], rel=1e-6)
+
+
+def test_command_step_at_wrong_time_fails(tmp_path):
+    t, offset, output = step_run()
+    columns = {"time": t, "offset": offset, "i1": output, "i2": output, "i3": output}
+    result, figures = run_table(tmp_path, "step.dat", columns, "step", "--step", "700e-6", "701e-6")
+    assert result.returncode != 0
+    assert "step is not in the run" in result.stderr
+    assert figures == {}
+
+
+def test_command_step_missing_file_fails(tmp_path):
+    result, figures = run_command(tmp_path, *STEP)
+    assert result.returncode != 0
+    assert "not found" in result.stderr
+    assert figures == {}
+
+
 def test_command_trim(tmp_path):
     result, figures = run_command(tmp_path, "trim")
     assert result.returncode == 0, result.stderr
@@ -582,3 +906,23 @@ def test_command_without_supply_fails(tmp_path):
     assert result.returncode != 0
     assert "SIGNOFF_VDD" in result.stderr
     assert figures == {}
+
+
+def test_command_startup_with_flat_vba_prints_zero(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES, folder)
+
+    # Replace vba by a constant 1 mV in the free file
+    lines = (folder / "startup_free.dat").read_text().splitlines()
+    column = lines[0].split().index("vba")
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        fields[column] = "1.00000000e-03"
+        rows.append("  " + "  ".join(fields))
+    (folder / "startup_free.dat").write_text("\n".join(rows) + "\n")
+
+    result, figures = measure_in(folder, ("startup", "--files", "startup_free.dat", "--supply-file",
+                                          "startup_free.dat"), "1.62")
+    assert result.returncode == 0, result.stderr
+    assert figures["vba_error_mv"] == [0.0]
