@@ -30,4 +30,5 @@
 + v(xdut.xstart.h1)=0 v(xdut.xstart.h2)={vdd} v(xdut.hold)=0
 + v(xdut.xstart.holdb)={vdd} v(xdut.casdown)=0 v(xdut.xstart.hg)=0
 + v(xdut.xstart.hsrc)=0 v(xdut.xstart.hm)={set_hm} v(xdut.xstart.uvd)={vdd}
-+ v(xdut.xstart.pgoodb)=0 v(xdut.xstart.pgood)={vdd}
++ v(xdut.xstart.pgoodb)=0 v(xdut.xstart.pgood)={vdd} v(xdut.xstart.re)={vdd}
++ v(xdut.xstart.pgs)=0

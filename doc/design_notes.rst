@@ -390,11 +390,10 @@ Reaching 150 us everywhere needs a held current within about 10 % of
 nominal at every corner and supply, which neither the V_GS-referenced hold
 nor the self-biased one gives.
 
-The disturbance bench shows no re-arm under any event. After the dip to
-0.9 V for 20 us the core comes back on its slow mode in 152.6 us at tt,
-154.6 us at ss_cold and 157.6 us at ff_hot against 150 us, and row
-disturb_recover stays in signoff/pending with these figures. The other
-events recover within 33 to 63 us.
+The disturbance bench of this start-up showed no re-arm under any event.
+After the dip to 0.9 V for 20 us the core came back on its slow mode in
+152.6 us at tt, 154.6 us at ss_cold and 157.6 us at ff_hot against 150 us.
+The start-up now re-arms on a collapsed bias (Hand-over and re-arm below).
 
 Loop figures with the new start-up, from ``signoff sim
 signoff/azuref.toml loop handover --corner tt,ss_cold,ff_hot --samples 0``
@@ -793,23 +792,413 @@ Clean-clone runs of nearly the same code on the same machine that day took
 56099ec), so the time moves with the machine's load by about half. Run C,
 the landing's CI run before this change, took 3,141 s.
 
+Hand-over and re-arm
+--------------------
+
+The review of the timeline start-up (DR19 to DR22) asked for a hand-over
+into a settled bias generator: the held current within about 4 % of final,
+vbias within about 1 mV and vb - va within about 0.6 mV at the hand-over,
+and a release step under 1 % of current, at every corner, supply end,
+ramp, free and held start, with a rail step during the boost and in the
+mismatch samples. The startup bench now prints these four errors, and own
+rows hold them to those limits. A second bench, startup_step, ramps the
+rail to 1.62 V in 1 us and steps it to 1.98 V in 1 us at 21 us, during
+the boost. Neither kind of hold below meets the hand-over rows, so they
+stand out of reach after the three recorded attempts, with their best
+figures in signoff/pending.
+
+The errors are taken 0.5 us before hold falls and compared with the
+settled values (the mean of the last 2 % of the run). The release step is
+the output's change from 0.5 us before to 2 us after hold falls. Each row
+prints the largest magnitude over the three outputs and the free and held
+starts.
+
+What limits the hand-over
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ctrl held, the bias generator reaches the level that suits the held
+current within about 10 us, because nothing feeds back. Once the amplifier
+or any other regulator sets the current from the core's own law, the bias
+generator's positive feedback is in the loop again, and every error decays
+on the same mode of about 30 us. The hold therefore either sets an
+independent current, which reaches the hand-over quickly but at the wrong
+level, or follows the core's law, which reaches the right level only as
+fast as the closed loop itself. The present hold reference gives 0.82 to
+1.55 times final over corner and supply, because its feed current rises
+about 2.7 times from 1.62 to 1.98 V.
+
+Attempts
+~~~~~~~~
+
+Each attempt was run in a scratch copy of the startup deck, free start with
+the 1 us ramp, core and bias generator extracted, at tt, ss_cold and ff_hot
+with 1.62 and 1.98 V, unless named otherwise. None of these runs is part of
+the project.
+
+Copy hold (attempt 1).
+  After the boost, ctrl sat on a diode fed from a copy of branch B: nine
+  MA-like fingers with their gate on va over eight MR units with their gate
+  on vbias, mirrored 11 to 15 into the diode. The copy's current follows
+  the core's law at the present vbias, so the hold regulates without the
+  amplifier. Held current -12 to +27 % and vbias -38 to +55 mV at the
+  hand-over, settling 146 to 206 us. Switching the copy off at the release
+  moved vbias by 9 mV, because the MR units' channel charge changed.
+
+Copy hold at the core's ratio (attempt 2).
+  Eighteen fingers over thirteen MR units, a cascode on the copy, its gates
+  switched to vss after the release and its top opened instead of its
+  bottom. Held current -4 to +41 %, vbias -31 to +73 mV, settling 160 to
+  220 us. With vbias forced to 1.05 V the hold sat 9.5 % high at 1.62 V
+  and 19 % at 1.98 V: the ctrl nfets' drain sits at pg, 0.2 to 0.6 V above
+  the hold diode's, and the pfet mirrors' output conductance adds about
+  1.6 %, and the copy's loop gain of 0.42 and the positive feedback
+  multiply each ratio error by about 2.9.
+
+Copy hold with a replica of the pg branch (attempt 3).
+  The ctrl level came from an nfet whose drain sits on a pfet diode like
+  the pg diode, in a loop that matches its current to the copy's, so the
+  ctrl nfets' drain voltage no longer entered. Held current -16 to +15 %,
+  and vb - va within 5.2 mV of its final value at the hand-over, so the
+  copy followed the core's law closely. The held state still converged on
+  the bias generator's 30 us mode, so the hold needed as long as the
+  amplifier to settle. Settling 92 to 218 us; with the vbias precharge
+  raised as below, -7 to +23 % and 142 to 206 us. Starting the copy hold
+  without the boost's hold level left ctrl below 30 mV for 60 us at tt with
+  1.62 V, because the copy hardly conducts while vbias is low.
+
+A faster amplifier (tried, not kept).
+  Doubling the amplifier's tail made every start-up 10 to 25 % shorter in
+  a scratch run (ss_cold at 1.98 V 145 us, ff_hot at 1.62 V 169 us), but
+  ``signoff sim`` of the loop and handover benches read 21.4 degrees at
+  ff_hot: four poles near 100 kHz (pg, va, vb and the amplifier's mirror)
+  each cost about 10 degrees at the doubled crossover. A triode stack in
+  series with the compensation capacitor, gate on the rail, bought the
+  phase back with 1.375 times the tail (62.3 degrees at ff_hot), but a
+  1 ms ramp then pushed about 1 nA through the stack's channel into ctrl
+  and the output stepped by 1.5 % when the ramp ended (settling 237 us at
+  tt with 1.98 V). With the stack's gate on vbias the margin at ff_hot fell
+  to 53 degrees, more than a tenth of its margin, so the amplifier stayed
+  as it was.
+
+Timers and targets.
+  A relax timer with a fixed threshold instead of half the rail, a hold
+  level 5 or 10 % lower, a boost target 15 to 30 % lower and a boost pair
+  that stops once ctrl reaches its held level each moved one supply end by
+  up to 10 us and the other the opposite way. The last one brought the
+  ss_cold peak at 1.98 V from 188 to 164 nA but ff_hot at 1.62 V to 201 us.
+
+What landed
+~~~~~~~~~~~
+
+The precharge follower's reference stack is three long nfets of W 0.6 um
+instead of W 1 um, so vbias starts the hold near 0.95 V at 1.62 V instead
+of 0.85 V. A first version with six W 1 um units gave the same level, but
+its five internal nodes float once the boost ends, and the temperature walk
+at ff_hot then fell back to ngspice's transient operating point at 55 C
+(in CI of commit 7666bc5, where the model bench refused it).
+This shortens the worst start-up, ff_hot with the 1 us ramp to 1.62 V,
+from 196.7 to 186.3 us and costs ff_hot at 1.98 V (111.9 to 142.3 us). At
+1.98 V the follower follows the hold reference up to about 1.2 V, above the
+working level, and stops once the boost ends.
+
+A core that loses its bias now re-arms the start-up (DR21). A follower
+puts uvs one V_GS below vbias, and a pfet from the rail with its gate on
+uvs holds uvd high while vdd - vbias exceeds about 0.4 V, against a leak of
+a few nA from a ctrl-gated nfet. When the rail falls within that of vbias,
+uvd falls and a pfet lifts sense, so the start-up arms and runs as on
+power-up. The pull-up acts only through pgood, a latch that is cleared
+while hold is high and set once uvd has been high after the release, so
+that a start-up released while the rail is still low (a 1 ms ramp
+releases near 1.4 V) cannot re-arm itself before the rail is up. The
+re-arm adds 13 transistors and about 4 nA at tt.
+
+The start-up now has 131 transistors and 4 MIM capacitors, against 118 and
+4 before: 6 in the sensor and its pull-up and 7 in the latch.
+
+Supply current by phase, from a scratch copy of the startup deck at tt
+(free start, 1 us ramp, core and bias generator extracted). Each figure is
+the mean over the phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - 1.62 V
+     - 1.98 V
+   * - Arm, first 10 us after the rail reaches 1.62 V
+     - 3.4 uA
+     - 5.9 uA
+   * - Boost, to its end
+     - 5.3 uA (to 50 us)
+     - 9.5 uA (to 37 us)
+   * - Relax, to the hand-over
+     - 3.8 uA (to 65 us)
+     - 7.1 uA (to 49 us)
+   * - Settled
+     - 2.16 uA
+     - 2.20 uA
+   * - Peak, for under 1 us at a switching edge
+     - 17.6 uA
+     - 35.6 uA
+
+The startup bench prints supply_peak_ua for the free start: 14.7 to
+38.4 uA over the corners with the 1 us ramp, and 7.5 to 11.4 uA with the
+1 ms ramp (``signoff sim signoff/azuref.toml startup --corner
+tt,ss_cold,ff_hot --samples 0`` on commit 7666bc5).
+
+Start-up figures
+~~~~~~~~~~~~~~~~
+
+From ``signoff sim signoff/azuref.toml startup --corner tt,ss_cold,ff_hot
+--samples 0`` on commit 7666bc5, worst output, free and held starts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Settle
+     - Held error
+     - vbias error
+     - vb - va error
+     - Release step
+   * - tt, 1 us to 1.62 V
+     - 99.3 us
+     - 0.2 %
+     - 4.4 mV
+     - 2.2 mV
+     - 0.28 %
+   * - tt, 1 us to 1.98 V
+     - 175.5 us
+     - 37.4 %
+     - 83.8 mV
+     - 7.3 mV
+     - 1.44 %
+   * - tt, 1 ms to 1.62 V
+     - 96.1 us
+     - 41.5 %
+     - 125.5 mV
+     - 4.2 mV
+     - 0.88 %
+   * - tt, 1 ms to 1.98 V
+     - 144.3 us
+     - 34.8 %
+     - 113.2 mV
+     - 2.8 mV
+     - 0.95 %
+   * - ss_cold, 1 us to 1.62 V
+     - 138.1 us
+     - 7.1 %
+     - 14.0 mV
+     - 2.6 mV
+     - 0.10 %
+   * - ss_cold, 1 us to 1.98 V
+     - 191.8 us
+     - 54.8 %
+     - 97.1 mV
+     - 11.7 mV
+     - 2.02 %
+   * - ss_cold, 1 ms to 1.62 V
+     - 135.9 us
+     - 26.0 %
+     - 65.0 mV
+     - 5.1 mV
+     - 1.02 %
+   * - ss_cold, 1 ms to 1.98 V
+     - 173.9 us
+     - 22.9 %
+     - 56.2 mV
+     - 6.5 mV
+     - 1.10 %
+   * - ff_hot, 1 us to 1.62 V
+     - 186.3 us
+     - 17.3 %
+     - 31.0 mV
+     - 0.75 mV
+     - 0.55 %
+   * - ff_hot, 1 us to 1.98 V
+     - 142.3 us
+     - 10.4 %
+     - 45.3 mV
+     - 2.8 mV
+     - 0.87 %
+   * - ff_hot, 1 ms to 1.62 V
+     - 131.1 us
+     - 58.0 %
+     - 221.4 mV
+     - 7.2 mV
+     - 0.60 %
+   * - ff_hot, 1 ms to 1.98 V
+     - 116.0 us
+     - 52.8 %
+     - 205.4 mV
+     - 4.6 mV
+     - 0.56 %
+
+With the 1 ms ramps the hold falls while the rail is still rising, so the
+held errors there are against the final current at the end of the ramp.
+The rail step during the boost (startup_step) settles in 184.9 us at tt,
+202.0 us at ss_cold and 150.5 us at ff_hot, with the held current 37.5,
+54.9 and 10.5 % high. ss_cold misses the 200 us of its own row, because the
+hold reference follows the rail (DR22), and stays in signoff/pending.
+
+The 150 us target is met in 8 of the 12 cases, and missed with the 1 us
+ramp to 1.98 V at tt and ss_cold and to 1.62 V at ff_hot, and with the
+1 ms ramp to 1.98 V at ss_cold. Every case settles within the
+specification's 200 us.
+
+Offset step
+~~~~~~~~~~~
+
+The step bench moves the amplifier's input offset by 2 mV at 0.6 ms, after
+the reference has settled, and prints the time until every output stays
+within 1 % of its new level: 65.0 us at tt, 71.8 us at ss_cold and 59.9 us
+at ff_hot, for a move of 5.98, 6.62 and 5.16 %. The row step_recover is a
+stretch row with no limit, so that the slow mode stays in view.
+
+Dips
+~~~~
+
+``make dip`` runs the dip bench at ss_cold and ff_hot on commit 7666bc5:
+the reference settles, the rail falls on a 1 us edge, stays down for the
+width and returns on a 1 us edge. Recovery is from the rail being back
+until every output stays within 1 % of its settled value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dip
+     - ss_cold, 2 us
+     - ss_cold, 20 us
+     - ss_cold, 50 us
+     - ff_hot, 2 us
+     - ff_hot, 20 us
+     - ff_hot, 50 us
+   * - 0.6 V
+     - 131.5 us, re-armed
+     - 142.1 us, re-armed
+     - 142.6 us, re-armed
+     - 135.4 us, re-armed
+     - 142.5 us, re-armed
+     - 142.8 us, re-armed
+   * - 0.9 V
+     - 112.5 us
+     - 138.2 us, re-armed
+     - 141.0 us, re-armed
+     - 132.9 us, re-armed
+     - 141.1 us, re-armed
+     - 142.8 us, re-armed
+   * - 1.0 V
+     - 86.2 us
+     - 137.2 us, re-armed
+     - 141.8 us, re-armed
+     - 90.2 us
+     - 141.5 us, re-armed
+     - 142.0 us, re-armed
+   * - 1.3 V
+     - 17.9 us
+     - 66.1 us
+     - 81.0 us
+     - 41.3 us
+     - 89.8 us
+     - 86.1 us
+
+Before the re-arm, the dip to 1.0 V for 50 us took 190.7 us at ss_cold and
+the dip to 0.9 V for 20 us 156.0 us (DR21). Every dip now recovers within
+142.8 us at both corners. The disturb bench at tt runs at 1.8 V, where the
+re-armed start-up takes longer: its dips to 0.9 V for 20 us and 1.0 V for
+50 us recover in 157.4 and 157.0 us, against 137.4 to 140.5 us at ss_cold
+and ff_hot, so row disturb_recover stays in signoff/pending. The step from
+1.62 to 1.98 V and back re-arms nothing at any corner (row
+disturb_rearm_step).
+
+Start-up with mismatch, both supply ends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make startup-mismatch`` now runs 10 fixed-seed samples at ss_cold and
+ff_hot, each at 1.62 and 1.98 V, with the 1 us ramp (commit 7666bc5, free
+and held starts, worst output):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ss_cold 1.62 V settle, dead
+     - ss_cold 1.98 V settle, peak
+     - ff_hot 1.62 V settle, peak
+     - ff_hot 1.98 V settle, peak
+   * - 1
+     - 172.7 us, 9.67 us
+     - 199.1 us, 196.8 nA
+     - 184.2 us, 116.5 nA
+     - 153.7 us, 162.1 nA
+   * - 2
+     - 130.6 us, 10.03 us
+     - 195.2 us, 180.6 nA
+     - 195.3 us, 108.2 nA
+     - 140.4 us, 149.8 nA
+   * - 3
+     - 161.4 us, 10.06 us
+     - 189.1 us, 202.8 nA
+     - 185.5 us, 118.5 nA
+     - 146.8 us, 163.9 nA
+   * - 4
+     - 153.4 us, 9.83 us
+     - 195.1 us, 191.8 nA
+     - 199.9 us, 113.7 nA
+     - 145.7 us, 156.3 nA
+   * - 5
+     - 161.1 us, 9.75 us
+     - 185.2 us, 190.5 nA
+     - 200.4 us, 113.8 nA
+     - 132.6 us, 156.9 nA
+   * - 6
+     - 172.9 us, 9.74 us
+     - 193.4 us, 214.1 nA
+     - 194.1 us, 126.2 nA
+     - 151.9 us, 171.4 nA
+   * - 7
+     - 134.2 us, 9.88 us
+     - 189.3 us, 192.5 nA
+     - 189.0 us, 112.3 nA
+     - 138.7 us, 157.1 nA
+   * - 8
+     - 166.9 us, 9.81 us
+     - 189.7 us, 206.1 nA
+     - 184.4 us, 121.2 nA
+     - 149.4 us, 166.2 nA
+   * - 9
+     - 145.0 us, 10.09 us
+     - 191.5 us, 202.5 nA
+     - 190.4 us, 118.7 nA
+     - 144.3 us, 165.3 nA
+   * - 10
+     - 165.9 us, 9.98 us
+     - 193.1 us, 201.8 nA
+     - 181.3 us, 120.0 nA
+     - 150.9 us, 165.4 nA
+
+The held errors over the 40 samples are 4.7 to 74.9 %, the vbias errors
+8.1 to 125.5 mV, the vb - va errors 1.0 to 18.0 mV and the release steps
+0.09 to 3.67 %. Every ff_hot sample at 1.98 V settles within 154 us. Two
+misses remain: sample 5 at ff_hot with 1.62 V settles in 200.4 us, and
+five ss_cold samples at 1.98 V peak at 201.8 to 214.1 nA, above the 200 nA
+of row startup_peak. The mismatch of the hold reference's short devices
+moves the held current by 48 to 75 % at ss_cold with 1.98 V against 54.8 %
+nominal. Three ss_cold samples at 1.62 V exceed the 10 us dead time by up to
+0.09 us, as before. These misses keep the first release from being cut.
+
 Crossings
 ---------
 
-The crossings below were run on the first release's start-up.
-``make crossings`` has not been rerun with the present start-up, so this
-section does not describe it.
-
-``make crossings`` runs the op, loop and startup benches once at the
-crossings of the specification's ranges, with the core and the bias
-generator extracted, from crossings/azuref_crossings.toml, which CI does
-not run. The figures below come from ``signoff sim
-crossings/azuref_crossings.toml op loop --corner
-ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc`` and ``signoff sim
-crossings/azuref_crossings.toml startup --corner
-ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --at ramp=1u,1m``
-(the start-up with abstol 1 fA), each on 2026-12-24. The start-up ends
-at the corner's own supply.
+``make crossings`` runs the op, loop and handover benches and the startup
+bench once at the crossings of the specification's ranges, with the core and
+the bias generator extracted, from crossings/azuref_crossings.toml, which CI
+does not run. The figures below come from ``make crossings`` on commit
+7666bc5, that is ``signoff sim crossings/azuref_crossings.toml op loop
+handover --corner ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc`` and
+``signoff sim crossings/azuref_crossings.toml startup --corner
+ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --at ramp=1u,1m``. The
+start-up ends at the corner's own supply.
 
 .. list-table::
    :header-rows: 1
@@ -820,48 +1209,55 @@ at the corner's own supply.
      - Phase margin at nominal
      - Hand-over current, margin
      - startup_settle, 1 us and 1 ms ramp
+     - startup_peak, 1 us and 1 ms ramp
    * - ss, 0 C, 1.98 V, high R and C
-     - 99.08 nA
-     - 2.14 uA
-     - 84.8 deg at 7.09 kHz
-     - 162 nA, 60.4 deg at 20.2 kHz
-     - 202.8 us, 191.8 us
+     - 99.47 nA
+     - 2.18 uA
+     - 84.4 deg at 7.10 kHz
+     - 151 nA, 65.1 deg at 17.4 kHz
+     - 191.8 us, 173.9 us
+     - 189.8 nA, 136.6 nA
    * - ff, 70 C, 1.62 V, low R and C
-     - 102.32 nA
-     - 2.16 uA
-     - 62.7 deg at 11.4 kHz
-     - 86 nA, 72.5 deg at 8.0 kHz
-     - 206.4 us, 195.1 us
+     - 102.53 nA
+     - 2.20 uA
+     - 62.2 deg at 11.4 kHz
+     - 84 nA, 73.4 deg at 7.5 kHz
+     - 186.2 us, 131.1 us
+     - 112.5 nA, 113.8 nA
    * - ff, 0 C, 1.8 V (the state of DR8)
-     - 101.41 nA
-     - 2.17 uA
-     - 81.3 deg at 8.40 kHz
-     - 154 nA, 57.8 deg at 20.3 kHz
-     - 184.9 us, 181.6 us
+     - 101.76 nA
+     - 2.21 uA
+     - 80.8 deg at 8.41 kHz
+     - 143 nA, 62.6 deg at 17.4 kHz
+     - 170.3 us, 153.7 us
+     - 192.6 nA, 161.9 nA
    * - ss, 27 C, 1.8 V, low R and C
-     - 99.08 nA
-     - 2.11 uA
-     - 71.2 deg at 10.1 kHz
-     - 121 nA, 58.5 deg at 15.3 kHz
-     - 184.2 us, 186.2 us
+     - 99.39 nA
+     - 2.15 uA
+     - 70.7 deg at 10.1 kHz
+     - 114 nA, 62.3 deg at 13.4 kHz
+     - 145.8 us, 104.4 us
+     - 139.6 nA, 121.3 nA
    * - ff, 27 C, 1.8 V, high R and C
-     - 101.33 nA
-     - 2.17 uA
-     - 82.9 deg at 7.43 kHz
-     - 130 nA, 72.9 deg at 12.5 kHz
-     - 196.2 us, 193.8 us
+     - 101.62 nA
+     - 2.20 uA
+     - 82.4 deg at 7.44 kHz
+     - 123 nA, 75.4 deg at 11.1 kHz
+     - 176.8 us, 155.7 us
+     - 167.3 nA, 146.8 nA
 
-Every output ended alive (99.07 to 102.28 nA), the three outputs agreed to
-the printed digits, and the op bench's last two windows agreed to the
-printed digits at every crossing. The DR8 state (ff, 0 C) starts in 182 to
-185 us with no dead interval. Two cases miss row startup_settle: ss, 0 C,
-1.98 V and ff, 70 C, 1.62 V, both with the 1 us ramp. Both are the same
-states as cases of the sign-off corners ss_cold and ff_hot (the lock's
-ss_cold takes high R and C and ff_hot low R and C), read the same figures
-there, and are listed with that row in signoff/pending. No crossing made a
-block stop working, so no new row was added. The hand-over current spans
-0.86 to 1.62 times nominal; the margin at hand-over is at least 57.8
-degrees at every crossing.
+Every output ended alive (99.38 to 102.50 nA) and the three outputs agreed
+to the printed digits at every crossing. Every start-up settles within
+200 us and peaks below 200 nA, and the dead time stays at most 6.8 us. The
+two crossings that are also cases of the sign-off corners (ss, 0 C, 1.98 V
+and ff, 70 C, 1.62 V) read the same figures as those cases, because the
+lock's ss_cold takes high R and C and ff_hot low R and C. The DR8 state
+(ff, 0 C, 1.8 V) now peaks at 192.6 nA with the 1 us ramp, the highest of
+the crossings, because the held current there is 43 % high. No crossing
+made a block stop working, so no new row was added. The hand-over current
+spans 0.82 to 1.52 times nominal, and the margin at the hand-over is at
+least 62.3 degrees at every crossing. The held errors at the hand-over are
+16 to 58 % (Hand-over and re-arm above).
 
 Layout
 ------

@@ -179,10 +179,11 @@ plan added the two R cases.
        with v0 and vbias far above their levels.
      - high
      - The start-up runs as four phases (arm, boost, relax, run), each with
-       its supply cost in the Design notes, section Start-up as a timeline.
-       The 150 us target is met in 7 of 12 cases and missed at 1.98 V and
-       at ff_hot with 1.62 V, where the hold reference sets the held
-       current 15 to 30 % off nominal.
+       its supply cost in the Design notes, sections Start-up as a timeline
+       and Hand-over and re-arm. The 150 us target is met in 8 of 12 cases
+       and missed at 1.98 V with the 1 us ramp at tt and ss_cold, with the
+       1 ms ramp at ss_cold and at ff_hot with 1.62 V, where the hold
+       reference sets the held current 17 to 55 % off final.
      - ``startup`` and ``disturb`` benches (rows startup_dead,
        startup_peak, disturb_recover, disturb_rearm_step).
    * - DR15
@@ -220,28 +221,46 @@ plan added the two R cases.
        44.5 mV low, and the output settles on the 31 to 41 us mode of the
        bias generator's positive-feedback loop.
      - high
-     - Open. The start-up still hands over from the V_GS-referenced hold.
-     - ``startup`` bench (row startup_settle), no hand-over error rows yet.
+     - Not met. Three attempts at a hold taken from a copy of the core
+       followed the core's law within 5.2 mV of vb - va but converged on
+       the same 30 us mode, and a faster amplifier cost more phase margin
+       than a tenth of its margin (Design notes, Hand-over and re-arm). The
+       hand-over rows stand out of reach in signoff/pending with their best
+       figures. The vbias precharge now starts the hold near 0.95 V, which
+       brings this case from 196.7 to 186.3 us.
+     - ``startup`` bench (rows handover_held_error, handover_vbias_error,
+       handover_vba_error, handover_release_step and startup_settle) and
+       ``step`` bench (stretch row step_recover).
    * - DR20
      - 10 mismatch samples at ff_hot with 1.62 V: six miss 200 us, and at
        ss_cold with 1.98 V three exceed 200 nA of peak.
      - high
-     - Open. ``make startup-mismatch`` still samples each corner at one
-       supply end only.
+     - Partly met. ``make startup-mismatch`` samples both supply ends at
+       ss_cold and ff_hot, 40 samples, each recorded in the Design notes.
+       One ff_hot sample at 1.62 V settles in 200.4 us and five ss_cold
+       samples at 1.98 V peak at 201.8 to 214.1 nA.
      - ``make startup-mismatch``, outside CI.
    * - DR21
      - ss_cold, 1.62 V, dip to 1.0 V for 50 us. The core stays half alive,
        the start-up does not re-arm and recovery takes 190.7 us.
      - medium
-     - Open. The disturb bench has no dip to 1.0 V for 50 us yet, and row
+     - The start-up re-arms when the rail falls within about 0.4 V of vbias
+       after a release, through a latch that a slow first ramp cannot trip.
+       Every dip of the dip bench at ss_cold and ff_hot recovers within
+       142.8 us. At tt (1.8 V) the re-armed start-up takes 157.4 us, so row
        disturb_recover stays in signoff/pending.
-     - ``disturb`` bench (row disturb_recover).
+     - ``make dip`` (24 cases, outside CI) and the ``disturb`` bench with
+       its dip to 1.0 V for 50 us (rows disturb_recover and
+       disturb_rearm_step).
    * - DR22
      - ss_cold, a rail step from 1.62 to 1.98 V during the boost. The hold
        follows the rail and settling takes 201.8 us.
      - medium
-     - Open. The startup bench has no rail step during the boost yet.
-     - No run yet.
+     - Open. The hold reference still follows the rail, and the case
+       settles in 202.0 us at ss_cold, so row step_start_settle stays in
+       signoff/pending.
+     - ``startup_step`` bench (rows step_start_settle, step_start_dead,
+       step_start_peak and the four step_start hand-over rows).
    * - DR23
      - ``signoff sim`` of the handover bench at ss_cold. Under the
        sign-off's ngspice settings (ng_nomodcheck with ngbehavior=hsa) the
@@ -319,5 +338,7 @@ had a review by anyone outside the design.
 
 A review of the next-release plan found DR15 to DR18, and a review of the
 timeline start-up as built found DR19 to DR25. DR23 to DR25 are faults of
-the benches and the CI time, fixed as the table says. The others wait for
-the parts that they concern and are marked open.
+the benches and the CI time, fixed as the table says. DR19 to DR22 were
+worked as the table says, with the misses named there. DR15 to DR18 wait
+for the parts that they concern and are marked open. The re-arm and the
+raised precharge have not had a review by anyone outside the design.
