@@ -65,8 +65,8 @@ Supply ripple                  50 mVpp square at 10 MHz on the pin is characteri
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from run F, the sign-off run of
-signoff/azuref.toml that ``.ci/run`` made on a fresh clone of commit 8a017ec
+Every figure in this table comes from run G, the sign-off run of
+signoff/azuref.toml that ``.ci/run`` made on a fresh clone of commit 2ced74f
 with an empty HOME on 2026-12-25. In the column "From", "extracted" means
 that the core and the bias generator are their extracted layouts
 (capacitance only) while the amplifier, the start-up and the mirror are
@@ -86,20 +86,22 @@ iout_trimmed              at most 5 %      0.50 %         0.51 %    2.04 %     e
 temp_drift                at most 3 %      0.95 %         1.00 %    0.90 %     extracted
 temp_drift_typical (1)    at most 1 %      0.95 %                              extracted
 line_regulation           at most 1 %      0.059 %        0.016 %   0.076 %    extracted
-supply_current            at most 2.5 uA   2.17 uA                             extracted
-ripple_shift              at most 2 %      0.11 %         0.23 %    0.02 %     extracted
-supply_sensitivity (1)    at most 10 %/V   87.1 %/V       98.8 %/V  76.0 %/V   extracted
-startup_settle (2)        at most 200 us   174.2 us       191.9 us  196.7 us   extracted
+supply_current            at most 2.5 uA   2.18 uA                             extracted
+ripple_shift              at most 2 %      0.13 %         0.18 %    0.01 %     extracted
+supply_sensitivity (1)    at most 10 %/V   87.1 %/V       98.9 %/V  76.0 %/V   extracted
+startup_settle (2)        at most 200 us   175.1 us       191.8 us  188.8 us   extracted
 startup_alive             at least 50 nA   100.46 nA      99.47 nA  102.43 nA  extracted
-startup_dead (3)          at most 10 us    7.25 us        9.74 us   6.79 us    extracted
-startup_peak (3)          at most 200 nA   176.9 nA       188.1 nA  152.0 nA   extracted
-phase_margin              at least 45 deg  77.5 deg       84.7 deg  62.4 deg   extracted
-phase_margin_release (4)  at least 45 deg  69.1 deg       83.5 deg  57.0 deg   extracted
-phase_margin_low (4)      at least 45 deg  83.7 deg       87.4 deg  75.3 deg   extracted
-disturb_recover (5)       at most 150 us   152.6 us       154.6 us  157.6 us   extracted
+startup_dead (3)          at most 10 us    7.25 us        9.75 us   6.79 us    extracted
+startup_peak (3)          at most 200 nA   179.4 nA       189.7 nA  154.5 nA   extracted
+step_start_settle (7)     at most 200 us   184.5 us       202.0 us  148.0 us   extracted
+phase_margin              at least 45 deg  77.5 deg       84.8 deg  62.4 deg   extracted
+phase_margin_release (4)  at least 45 deg  69.1 deg       83.6 deg  57.0 deg   extracted
+phase_margin_low (4)      at least 45 deg  83.8 deg       87.4 deg  75.4 deg   extracted
+step_recover (1) (3)      none             65.0 us        71.8 us   59.9 us    extracted
+disturb_recover (5)       at most 150 us   157.3 us       138.6 us  140.2 us   extracted
 disturb_rearm_step (3)    0                0              0         0          extracted
 mismatch_out1 to 3 (6)    at most 0.05     0.024, 0.024,                       extracted
-                                           0.024                               
+                                           0.025                               
 trim_monotonic            1                1              1         1          extracted
 trim_range (1)            none             28.3 %         28.3 %    27.9 %     extracted
 trim_step (1)             none             4.05 %         4.08 %    4.39 %     extracted
@@ -115,43 +117,53 @@ its limit.
 
 (2) The worst of the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with
 ctrl held low until the rail reaches 1.62 V. The 150 us target of the
-start-up design is missed in five of the twelve cases (Design notes,
-Start-up as a timeline).
+start-up design is met in 8 of the twelve cases (Design notes, Hand-over
+and re-arm).
 
 (3) A row of the project's own configuration, not of the specification.
 startup_dead is the longest spell after the rail reaches 1.62 V with every
 output below 10 nA, startup_peak the highest output current over the run,
-disturb_rearm_step is 1 if the start-up re-arms under the step from 1.62 to
-1.98 V, output_noise is the rms current noise of iout1 over 0.5 to 100 Hz
-from .noise, and model_drift is the box-method drift of the fitted model
-over 0 to 70 C in 1 C steps.
+step_recover the time back within 1 % after a 2 mV step of the amplifier's
+input offset, disturb_rearm_step is 1 if the start-up re-arms under the step
+from 1.62 to 1.98 V, output_noise is the rms current noise of iout1 over
+0.5 to 100 Hz from .noise, and model_drift is the box-method drift of the
+fitted model over 0 to 70 C in 1 C steps.
 
 (4) Own rows: the loop at the hand-over state and near 80 nA, below the
 lowest current after the hand-over. The bench solves the free loop from
 nodesets of the held state.
 
-(5) Own row, missed after the dip to 0.9 V for 20 us and listed in
-signoff/pending. The other events (dip to 1.2 V for 5 us, a move to
-1.62 V, a step to 1.98 V and back) recover within 33 to 63 us.
+(5) Own row, missed at tt and listed in signoff/pending. The dips to 0.9 V
+for 20 us and 1.0 V for 50 us re-arm the start-up and recover in 157.3 us
+at 1.8 V, against 138.6 and 140.2 us at ss_cold and ff_hot. The other events
+(dip to 1.2 V for 5 us, a move to 1.62 V, a step to 1.98 V and back)
+recover within 63 us without a re-arm.
 
 (6) sigma/mean of 30 fixed-seed mismatch samples at tt.
 
-DRC and LVS of the core and the bias generator pass in run F. Each planted
+(7) Own row: a 1 us ramp to 1.62 V and a step to 1.98 V in 1 us at 21 us,
+while the start-up boosts. Missed at ss_cold and listed in signoff/pending,
+because the hold reference follows the rail. The state at the hand-over is
+printed with the start-up runs (held current, vbias and vb - va against
+their settled values, and the step over the release); it misses its own
+rows, which stand out of reach (Design notes, Hand-over and re-arm).
+
+DRC and LVS of the core and the bias generator pass in run G. Each planted
 fault is caught there: swapped amplifier inputs fail iout_typical
-(226.8 nA), MD2 fed from five pg units instead of twenty fails model_drift
+(202.0 nA), MD2 fed from five pg units instead of twenty fails model_drift
 (4.47 to 4.87 %), and an MR unit dropped from the core layout fails LVS.
 
 Every bench that solves an operating point starts it from the end of a
 0.6 ms power-up in the same deck, and own rows hold its output current to
 90 to 115 nA and its difference from the power-up to 0.1 % at every corner.
-In run F the currents lie within 0.02 % of the op bench and the
-differences at or below 0.0041 %. The ripple_shift row is the mean over 20
+In run G the currents lie within 0.02 % of the op bench and the
+differences at or below 0.0025 %. The ripple_shift row is the mean over 20
 to 60 us after the ripple starts.
 
 Typical curves
 --------------
 
-The plots below are drawn by doc/plots.py (``make plots``) from what run F
+The plots below are drawn by doc/plots.py (``make plots``) from what run G
 wrote under build/signoff/azuref/spec, and each one names that run. They
 show iout1, because the three outputs agree to the printed digits at the
 nominal sample. The layout pictures are drawn by doc/layout_png.py from the
@@ -172,9 +184,10 @@ GDS files that ``make layout`` writes.
 
    Start-up at tt with the 1 us ramp to 1.62 and 1.98 V, from the startup
    bench. The dashed traces are its second copy, whose ctrl is held low
-   until the rail reaches 1.62 V. The core runs near nominal current while
-   the start-up holds it, and the amplifier takes over 50 to 65 us after the
-   rail is up.
+   until the rail reaches 1.62 V. The start-up holds the core at about
+   the final current at 1.62 V and 1.37 times it at 1.98 V, where its hold
+   reference follows the rail, and the amplifier takes over 48 to 64 us
+   after the rail is up.
 
 .. figure:: plots/startup_1m.png
 
@@ -200,11 +213,11 @@ GDS files that ``make layout`` writes.
 
 .. figure:: azuref_core_layout.png
 
-   azuref_core, 14,439 um2 (its bounding box in run F).
+   azuref_core, 14,439 um2 (its bounding box in run G).
 
 .. figure:: azuref_biasgen_layout.png
 
-   azuref_biasgen, 22,427 um2 (its bounding box in run F).
+   azuref_biasgen, 22,427 um2 (its bounding box in run G).
 
 Output current noise
 --------------------
@@ -213,7 +226,7 @@ azuref is not clocked, so ngspice's .noise gives its output noise directly.
 The noise bench (benches/noise.spice) runs .noise on the whole reference at
 its working operating point, which the deck checks, and reads the current
 into the tail load of iout1 through a noiseless current-controlled source.
-The figures below are from run F:
+The figures below are from run G:
 
 =======================================  ============  ============  ============
 Figure                                   tt            ss_cold       ff_hot
@@ -270,7 +283,7 @@ fit does not use. The fitted card
 of each corner is written by every sign-off run to
 build/signoff/azuref/spec/model/CORNER/azuref_fit.model.
 
-The cards below are from run F. Every sign-off run writes the present
+The cards below are from run G. Every sign-off run writes the present
 cards, and these fits give the model_agreement and model_drift figures in
 the table above:
 
@@ -282,7 +295,7 @@ vnom        1.8         1.62        1.98        reference supply, the corner's (
 inom        100.52      99.42       101.60      output current at tnom, vnom, code 4 (nA)
 tc1         59.8        71.6        48.8        linear temperature term (ppm/K)
 tc2         3.488       3.429       3.520       curvature (ppm/K^2)
-kline       -0.158      -0.024      -0.191      line sensitivity (%/V)
+kline       -0.158      -0.023      -0.191      line sensitivity (%/V)
 gain0       0.8384      0.8385      0.8383      gain of code 0 relative to code 4
 gain1       0.8788      0.8792      0.8773      code 1
 gain2       0.9190      0.9195      0.9170      code 2
@@ -290,10 +303,10 @@ gain3       0.9595      0.9602      0.9561      code 3
 gain5       1.0404      1.0408      1.0390      code 5
 gain6       1.0806      1.0810      1.0787      code 6
 gain7       1.1210      1.1217      1.1178      code 7
-kripple     -1.86       -3.75       -0.36       mean shift per ripple power (ppm/mV^2)
-iddq        1.876       1.832       1.922       own supply current at tnom, vnom (uA)
-iddq_tc     43.9        83.2        2.0         its temperature term (ppm/K)
-iddq_line   6.10        6.65        5.41        its line sensitivity (%/V)
+kripple     -2.08       -2.89       -0.14       mean shift per ripple power (ppm/mV^2)
+iddq        1.879       1.834       1.926       own supply current at tnom, vnom (uA)
+iddq_tc     43.0        82.8        0.4         its temperature term (ppm/K)
+iddq_line   6.09        6.64        5.40        its line sensitivity (%/V)
 ==========  ==========  ==========  ==========  ==========================================
 
 gain4 is 1 by definition. A negative kripple means that ripple lowers the
@@ -375,12 +388,18 @@ The reference starts on its own from a supply ramp of 1 us to 1 ms. Every
 output passes 10 nA within 10 us of vdd reaching 1.62 V, stays below 200 nA,
 and settles within 1 % in 200 us at every corner (rows startup_dead,
 startup_peak and startup_settle). Allow 200 us before you rely on the
-outputs. The start-up arms on the ramp, pulls the core to about nominal
+outputs. The start-up arms on the ramp, pulls the core toward nominal
 current while it charges the bias generator, and then hands over to the
-amplifier in two timed steps. During the first 50 to 75 us it draws 4 to
-6 uA from vdd at tt, and the reference then settles to about 2.2 uA in all,
-outputs included. A supply dip to 0.9 V for 20 us does not re-arm the
-start-up, and the outputs come back within 1 % in about 155 us.
+amplifier in two timed steps. During the first 50 to 75 us it draws 3.4 to
+9.5 uA from vdd at tt, with a spike of up to 36 uA for less than 1 us when
+the boost ends, and the reference then settles to about 2.2 uA in all,
+outputs included. If a brown-out brings the rail within about 0.4 V of the
+bias generator's output, the start-up re-arms and runs again as on
+power-up. At ss_cold and ff_hot every dip of 2 to 50 us to 0.6 to 1.3 V
+recovers within 143 us of the rail's return, and at tt (1.8 V) the dips to
+0.9 and 1.0 V recover in about 157 us. A step of the rail between 1.62 and
+1.98 V re-arms nothing. A rail that steps from 1.62 to 1.98 V while the
+start-up runs can take up to 202 us to settle (ss_cold).
 Every bench feeds it through 10 ohm with no decoupling capacitor, and every
 row above is measured that way. Supply ripple moves the mean output current.
 The ripple_shift row is the shift for 50 mVpp of square ripple at 10 MHz

@@ -452,9 +452,11 @@ the upper limit from 4.79 nA, 6 %).
 Start-up with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``make startup-mismatch`` runs the startup bench with 10 fixed-seed
-mismatch samples at ss_cold and ff_hot with the 1 us ramp, outside CI. The
-samples run at each corner's own supply, 1.62 V at ss_cold and 1.98 V at
+This run is of the timeline start-up before the re-arm, when ``make
+startup-mismatch`` ran the startup bench with 10 fixed-seed mismatch
+samples at ss_cold and ff_hot with the 1 us ramp, outside CI. The present
+run, at both supply ends, is in Hand-over and re-arm below. The samples
+ran at each corner's own supply, 1.62 V at ss_cold and 1.98 V at
 ff_hot, so the two worst nominal cases (ss_cold at 1.98 V, ff_hot at
 1.62 V) were not sampled. Figures from the run on commit 8aa6697, free and
 held starts, worst output:
@@ -896,10 +898,11 @@ of 0.85 V. A first version with six W 1 um units gave the same level, but
 its five internal nodes float once the boost ends, and the temperature walk
 at ff_hot then fell back to ngspice's transient operating point at 55 C
 (in CI of commit 7666bc5, where the model bench refused it).
-This shortens the worst start-up, ff_hot with the 1 us ramp to 1.62 V,
-from 196.7 to 186.3 us and costs ff_hot at 1.98 V (111.9 to 142.3 us). At
-1.98 V the follower follows the hold reference up to about 1.2 V, above the
-working level, and stops once the boost ends.
+In run G this brings the worst start-up of run F, ff_hot with the 1 us
+ramp to 1.62 V, from 196.7 to 188.8 us and costs ff_hot with the 1 us ramp
+to 1.98 V (111.9 to 139.0 us). At 1.98 V the follower follows the hold
+reference up to about 1.15 V, above the working level, and stops once the
+boost ends.
 
 A core that loses its bias now re-arms the start-up (DR21). A follower
 puts uvs one V_GS below vbias, and a pfet from the rail with its gate on
@@ -941,16 +944,86 @@ the mean over the phase.
      - 17.6 uA
      - 35.6 uA
 
-The startup bench prints supply_peak_ua for the free start: 14.7 to
-38.4 uA over the corners with the 1 us ramp, and 7.5 to 11.4 uA with the
-1 ms ramp (``signoff sim signoff/azuref.toml startup --corner
-tt,ss_cold,ff_hot --samples 0`` on commit 7666bc5).
+Other rows before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The re-arm and the raised precharge moved the other rows as below, run F
+(commit 8a017ec) against run G (commit 2ced74f), both ``signoff run
+signoff/azuref.toml`` in ``.ci/run`` on a fresh clone. Only startup_peak
+lost more than a tenth of its margin: 189.7 nA at ss_cold with the 1 us
+ramp to 1.98 V against 188.1 nA, so 10.3 nA of margin is left from 11.9
+(13 %). The raised precharge costs that peak and brings the worst
+startup_settle from 196.7 to 191.8 us (3.3 to 8.2 us of margin). The row
+is met in every case and the 200 nA bar of the mismatch samples is missed
+as recorded below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, worst corner
+     - Run F
+     - Run G
+   * - iout_typical, tt
+     - 100.50 nA
+     - 100.50 nA
+   * - iout_trimmed, ff_hot
+     - 2.04 %
+     - 2.04 %
+   * - temp_drift, ss_cold
+     - 1.00 %
+     - 1.00 %
+   * - line_regulation, ff_hot
+     - 0.076 %
+     - 0.076 %
+   * - supply_current, tt
+     - 2.17 uA
+     - 2.18 uA
+   * - ripple_shift, worst
+     - 0.231 %
+     - 0.178 %
+   * - startup_settle, worst
+     - 196.7 us
+     - 191.8 us
+   * - startup_dead, ss_cold
+     - 9.74 us
+     - 9.75 us
+   * - startup_peak, ss_cold
+     - 188.1 nA
+     - 189.7 nA
+   * - phase_margin, ff_hot
+     - 62.4 deg
+     - 62.4 deg
+   * - phase_margin_release, ff_hot
+     - 57.0 deg
+     - 57.0 deg
+   * - phase_margin_low, ff_hot
+     - 75.3 deg
+     - 75.4 deg
+   * - mismatch_out1 to 3, tt
+     - 0.024
+     - 0.025
+   * - model_agreement, ff_hot
+     - 0.031 %
+     - 0.031 %
+   * - model_drift, ss_cold
+     - 0.98 %
+     - 0.98 %
+   * - output_noise, ss_cold
+     - 33.4 pA
+     - 33.4 pA
+
+The ripple_shift figures moved from 0.115, 0.231 and 0.022 % to 0.128,
+0.178 and 0.008 % at tt, ss_cold and ff_hot. The ripple bench did not
+change, and the only change on the settled circuit is the re-arm sensor's
+small gates on vbias and va and its few nA. The ripple bench was not rerun
+without the sensor, so the move is not split between the sensor and the
+resolution of the 20 to 60 us window (Operating points and CI time).
 
 Start-up figures
 ~~~~~~~~~~~~~~~~
 
-From ``signoff sim signoff/azuref.toml startup --corner tt,ss_cold,ff_hot
---samples 0`` on commit 7666bc5, worst output, free and held starts:
+From run G (the sign-off run in ``.ci/run`` on a fresh clone of commit
+2ced74f), worst output, free and held starts:
 
 .. list-table::
    :header-rows: 1
@@ -962,103 +1035,105 @@ From ``signoff sim signoff/azuref.toml startup --corner tt,ss_cold,ff_hot
      - vb - va error
      - Release step
    * - tt, 1 us to 1.62 V
-     - 99.3 us
-     - 0.2 %
-     - 4.4 mV
-     - 2.2 mV
+     - 100.0 us
+     - 0.27 %
+     - 3.8 mV
+     - 2.5 mV
      - 0.28 %
    * - tt, 1 us to 1.98 V
-     - 175.5 us
-     - 37.4 %
-     - 83.8 mV
-     - 7.3 mV
-     - 1.44 %
+     - 175.1 us
+     - 37.2 %
+     - 82.1 mV
+     - 7.9 mV
+     - 1.39 %
    * - tt, 1 ms to 1.62 V
-     - 96.1 us
+     - 96.0 us
      - 41.5 %
-     - 125.5 mV
-     - 4.2 mV
+     - 126.1 mV
+     - 4.0 mV
      - 0.88 %
    * - tt, 1 ms to 1.98 V
-     - 144.3 us
+     - 144.2 us
      - 34.8 %
-     - 113.2 mV
+     - 113.7 mV
      - 2.8 mV
-     - 0.95 %
+     - 0.96 %
    * - ss_cold, 1 us to 1.62 V
-     - 138.1 us
+     - 137.8 us
      - 7.1 %
-     - 14.0 mV
-     - 2.6 mV
+     - 13.9 mV
+     - 2.7 mV
      - 0.10 %
    * - ss_cold, 1 us to 1.98 V
      - 191.8 us
      - 54.8 %
-     - 97.1 mV
-     - 11.7 mV
-     - 2.02 %
+     - 96.7 mV
+     - 11.8 mV
+     - 2.01 %
    * - ss_cold, 1 ms to 1.62 V
      - 135.9 us
-     - 26.0 %
-     - 65.0 mV
-     - 5.1 mV
+     - 26 %
+     - 65.2 mV
+     - 5.0 mV
      - 1.02 %
    * - ss_cold, 1 ms to 1.98 V
      - 173.9 us
      - 22.9 %
-     - 56.2 mV
+     - 56.4 mV
      - 6.5 mV
      - 1.10 %
    * - ff_hot, 1 us to 1.62 V
-     - 186.3 us
-     - 17.3 %
-     - 31.0 mV
-     - 0.75 mV
-     - 0.55 %
+     - 188.8 us
+     - 17.5 %
+     - 34.5 mV
+     - 2.2 mV
+     - 0.54 %
    * - ff_hot, 1 us to 1.98 V
-     - 142.3 us
-     - 10.4 %
-     - 45.3 mV
-     - 2.8 mV
-     - 0.87 %
+     - 139.0 us
+     - 9.8 %
+     - 40.4 mV
+     - 4.9 mV
+     - 0.82 %
    * - ff_hot, 1 ms to 1.62 V
-     - 131.1 us
-     - 58.0 %
-     - 221.4 mV
-     - 7.2 mV
+     - 131.5 us
+     - 58 %
+     - 222.7 mV
+     - 7.1 mV
      - 0.60 %
    * - ff_hot, 1 ms to 1.98 V
-     - 116.0 us
-     - 52.8 %
-     - 205.4 mV
-     - 4.6 mV
+     - 116.6 us
+     - 52.9 %
+     - 206.8 mV
+     - 4.4 mV
      - 0.56 %
 
 With the 1 ms ramps the hold falls while the rail is still rising, so the
 held errors there are against the final current at the end of the ramp.
-The rail step during the boost (startup_step) settles in 184.9 us at tt,
-202.0 us at ss_cold and 150.5 us at ff_hot, with the held current 37.5,
-54.9 and 10.5 % high. ss_cold misses the 200 us of its own row, because the
+The rail step during the boost (startup_step) settles in 184.5 us at tt,
+202.0 us at ss_cold and 148.0 us at ff_hot, with the held current 37.3,
+54.8 and 9.9 % high. ss_cold misses the 200 us of its own row, because the
 hold reference follows the rail (DR22), and stays in signoff/pending.
 
 The 150 us target is met in 8 of the 12 cases, and missed with the 1 us
 ramp to 1.98 V at tt and ss_cold and to 1.62 V at ff_hot, and with the
 1 ms ramp to 1.98 V at ss_cold. Every case settles within the
-specification's 200 us.
+specification's 200 us. The startup bench's supply_peak_ua, for the free
+start, reads 16.0 to 38.4 uA with the 1 us ramp and 7.5 to 11.4 uA with
+the 1 ms ramp.
 
 Offset step
 ~~~~~~~~~~~
 
 The step bench moves the amplifier's input offset by 2 mV at 0.6 ms, after
 the reference has settled, and prints the time until every output stays
-within 1 % of its new level: 65.0 us at tt, 71.8 us at ss_cold and 59.9 us
+within 1 % of its new level. Run G reads 65.0 us at tt, 71.8 us at ss_cold and 59.9 us
 at ff_hot, for a move of 5.98, 6.62 and 5.16 %. The row step_recover is a
 stretch row with no limit, so that the slow mode stays in view.
 
 Dips
 ~~~~
 
-``make dip`` runs the dip bench at ss_cold and ff_hot on commit 7666bc5:
+``make dip`` runs the dip bench at ss_cold and ff_hot on commit 2ced74f:
 the reference settles, the rail falls on a 1 us edge, stays down for the
 width and returns on a 1 us edge. Recovery is from the rail being back
 until every output stays within 1 % of its settled value.
@@ -1077,23 +1152,23 @@ until every output stays within 1 % of its settled value.
      - 131.5 us, re-armed
      - 142.1 us, re-armed
      - 142.6 us, re-armed
-     - 135.4 us, re-armed
-     - 142.5 us, re-armed
-     - 142.8 us, re-armed
+     - 134.6 us, re-armed
+     - 142.1 us, re-armed
+     - 142.4 us, re-armed
    * - 0.9 V
      - 112.5 us
      - 138.2 us, re-armed
      - 141.0 us, re-armed
-     - 132.9 us, re-armed
-     - 141.1 us, re-armed
-     - 142.8 us, re-armed
+     - 132.5 us, re-armed
+     - 140.8 us, re-armed
+     - 142.5 us, re-armed
    * - 1.0 V
      - 86.2 us
      - 137.2 us, re-armed
      - 141.8 us, re-armed
      - 90.2 us
-     - 141.5 us, re-armed
-     - 142.0 us, re-armed
+     - 141.3 us, re-armed
+     - 141.8 us, re-armed
    * - 1.3 V
      - 17.9 us
      - 66.1 us
@@ -1104,18 +1179,19 @@ until every output stays within 1 % of its settled value.
 
 Before the re-arm, the dip to 1.0 V for 50 us took 190.7 us at ss_cold and
 the dip to 0.9 V for 20 us 156.0 us (DR21). Every dip now recovers within
-142.8 us at both corners. The disturb bench at tt runs at 1.8 V, where the
-re-armed start-up takes longer: its dips to 0.9 V for 20 us and 1.0 V for
-50 us recover in 157.4 and 157.0 us, against 137.4 to 140.5 us at ss_cold
-and ff_hot, so row disturb_recover stays in signoff/pending. The step from
-1.62 to 1.98 V and back re-arms nothing at any corner (row
+142.6 us at both corners. The disturb bench at tt runs at 1.8 V, where the
+re-armed start-up takes longer: in run G its dips to 0.9 V for 20 us and
+1.0 V for 50 us recover in 157.3 and 157.0 us, against 137.4 to 140.2 us
+at ss_cold and ff_hot, so row disturb_recover stays in signoff/pending. The
+dip to 1.2 V for 5 us recovers in 45.1 to 62.6 us without a re-arm, and
+the step from 1.62 to 1.98 V and back re-arms nothing at any corner (row
 disturb_rearm_step).
 
 Start-up with mismatch, both supply ends
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make startup-mismatch`` now runs 10 fixed-seed samples at ss_cold and
-ff_hot, each at 1.62 and 1.98 V, with the 1 us ramp (commit 7666bc5, free
+ff_hot, each at 1.62 and 1.98 V, with the 1 us ramp (commit 2ced74f, free
 and held starts, worst output):
 
 .. list-table::
@@ -1127,65 +1203,69 @@ and held starts, worst output):
      - ff_hot 1.62 V settle, peak
      - ff_hot 1.98 V settle, peak
    * - 1
-     - 172.7 us, 9.67 us
-     - 199.1 us, 196.8 nA
-     - 184.2 us, 116.5 nA
-     - 153.7 us, 162.1 nA
+     - 144.6 us, 9.83 us
+     - 196.0 us, 192.9 nA
+     - 191.2 us, 114.7 nA
+     - 141.2 us, 157.0 nA
    * - 2
-     - 130.6 us, 10.03 us
-     - 195.2 us, 180.6 nA
-     - 195.3 us, 108.2 nA
-     - 140.4 us, 149.8 nA
+     - 130.2 us, 10.14 us
+     - 195.2 us, 179.6 nA
+     - 199.7 us, 106.4 nA
+     - 131.1 us, 147.6 nA
    * - 3
-     - 161.4 us, 10.06 us
-     - 189.1 us, 202.8 nA
-     - 185.5 us, 118.5 nA
-     - 146.8 us, 163.9 nA
+     - 140.6 us, 10.05 us
+     - 192.9 us, 191.6 nA
+     - 190.1 us, 112.8 nA
+     - 137.7 us, 153.6 nA
    * - 4
-     - 153.4 us, 9.83 us
-     - 195.1 us, 191.8 nA
-     - 199.9 us, 113.7 nA
-     - 145.7 us, 156.3 nA
+     - 173.0 us, 9.70 us
+     - 197.9 us, 198.3 nA
+     - 202.4 us, 116.7 nA
+     - 151.5 us, 159.9 nA
    * - 5
-     - 161.1 us, 9.75 us
-     - 185.2 us, 190.5 nA
-     - 200.4 us, 113.8 nA
-     - 132.6 us, 156.9 nA
+     - 161.5 us, 9.70 us
+     - 191.7 us, 186.6 nA
+     - 202.4 us, 110.4 nA
+     - 135.6 us, 152.8 nA
    * - 6
-     - 172.9 us, 9.74 us
-     - 193.4 us, 214.1 nA
-     - 194.1 us, 126.2 nA
-     - 151.9 us, 171.4 nA
+     - 157.0 us, 9.73 us
+     - 193.4 us, 196.1 nA
+     - 196.1 us, 114.8 nA
+     - 147.1 us, 160.8 nA
    * - 7
-     - 134.2 us, 9.88 us
-     - 189.3 us, 192.5 nA
-     - 189.0 us, 112.3 nA
-     - 138.7 us, 157.1 nA
+     - 151.0 us, 9.81 us
+     - 195.2 us, 193.5 nA
+     - 188.7 us, 112.9 nA
+     - 143.4 us, 157.1 nA
    * - 8
-     - 166.9 us, 9.81 us
-     - 189.7 us, 206.1 nA
-     - 184.4 us, 121.2 nA
-     - 149.4 us, 166.2 nA
+     - 166.8 us, 9.77 us
+     - 190.7 us, 206.1 nA
+     - 163.4 us, 121.0 nA
+     - 148.9 us, 168.3 nA
    * - 9
-     - 145.0 us, 10.09 us
-     - 191.5 us, 202.5 nA
-     - 190.4 us, 118.7 nA
-     - 144.3 us, 165.3 nA
+     - 132.2 us, 10.10 us
+     - 196.1 us, 186.0 nA
+     - 199.0 us, 109.1 nA
+     - 121.1 us, 150.4 nA
    * - 10
-     - 165.9 us, 9.98 us
-     - 193.1 us, 201.8 nA
-     - 181.3 us, 120.0 nA
-     - 150.9 us, 165.4 nA
+     - 165.7 us, 9.94 us
+     - 193.0 us, 201.9 nA
+     - 193.6 us, 119.6 nA
+     - 149.2 us, 164.2 nA
 
-The held errors over the 40 samples are 4.7 to 74.9 %, the vbias errors
-8.1 to 125.5 mV, the vb - va errors 1.0 to 18.0 mV and the release steps
-0.09 to 3.67 %. Every ff_hot sample at 1.98 V settles within 154 us. Two
-misses remain: sample 5 at ff_hot with 1.62 V settles in 200.4 us, and
-five ss_cold samples at 1.98 V peak at 201.8 to 214.1 nA, above the 200 nA
-of row startup_peak. The mismatch of the hold reference's short devices
-moves the held current by 48 to 75 % at ss_cold with 1.98 V against 54.8 %
-nominal. Three ss_cold samples at 1.62 V exceed the 10 us dead time by up to
-0.09 us, as before. These misses keep the first release from being cut.
+The held errors over the 40 samples are 4.7 to 68.2 %, the vbias errors
+9.9 to 115.6 mV, the vb - va errors 1.6 to 15.9 mV and the release steps
+0.10 to 3.01 %. Every sample at 1.98 V settles within 198 us, and every
+ff_hot sample at 1.98 V within 152 us. The release's bar is missed in four
+samples: samples 4 and 5 at ff_hot with 1.62 V settle in 202.4 us, and
+samples 8 and 10 at ss_cold with 1.98 V peak at 206.1 and 201.9 nA. The
+previous start-up missed 200 us in 6 of 10 samples at ff_hot with 1.62 V
+(up to 208.6 us) and 200 nA in 3 of 10 at ss_cold with 1.98 V (DR20).
+Samples 2, 3 and 9 at ss_cold with 1.62 V exceed the 10 us dead time by up
+to 0.14 us, as before. A run of the same target on commit 7666bc5 (the
+six-unit precharge stack) gave the same picture: one ff_hot sample at
+200.4 us and five ss_cold peaks at 201.8 to 214.1 nA. These misses keep
+the first release from being cut.
 
 Crossings
 ---------
@@ -1194,7 +1274,7 @@ Crossings
 bench once at the crossings of the specification's ranges, with the core and
 the bias generator extracted, from crossings/azuref_crossings.toml, which CI
 does not run. The figures below come from ``make crossings`` on commit
-7666bc5, that is ``signoff sim crossings/azuref_crossings.toml op loop
+2ced74f, that is ``signoff sim crossings/azuref_crossings.toml op loop
 handover --corner ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc`` and
 ``signoff sim crossings/azuref_crossings.toml startup --corner
 ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --at ramp=1u,1m``. The
@@ -1216,35 +1296,35 @@ start-up ends at the corner's own supply.
      - 84.4 deg at 7.10 kHz
      - 151 nA, 65.1 deg at 17.4 kHz
      - 191.8 us, 173.9 us
-     - 189.8 nA, 136.6 nA
+     - 189.7 nA, 137.0 nA
    * - ff, 70 C, 1.62 V, low R and C
      - 102.53 nA
      - 2.20 uA
      - 62.2 deg at 11.4 kHz
      - 84 nA, 73.4 deg at 7.5 kHz
-     - 186.2 us, 131.1 us
-     - 112.5 nA, 113.8 nA
+     - 188.8 us, 131.5 us
+     - 112.2 nA, 114.1 nA
    * - ff, 0 C, 1.8 V (the state of DR8)
      - 101.76 nA
      - 2.21 uA
      - 80.8 deg at 8.41 kHz
      - 143 nA, 62.6 deg at 17.4 kHz
-     - 170.3 us, 153.7 us
-     - 192.6 nA, 161.9 nA
+     - 170.1 us, 153.7 us
+     - 191.7 nA, 161.8 nA
    * - ss, 27 C, 1.8 V, low R and C
      - 99.39 nA
      - 2.15 uA
      - 70.7 deg at 10.1 kHz
      - 114 nA, 62.3 deg at 13.4 kHz
-     - 145.8 us, 104.4 us
-     - 139.6 nA, 121.3 nA
+     - 144.8 us, 104.3 us
+     - 139.5 nA, 121.3 nA
    * - ff, 27 C, 1.8 V, high R and C
      - 101.62 nA
      - 2.20 uA
      - 82.4 deg at 7.44 kHz
      - 123 nA, 75.4 deg at 11.1 kHz
-     - 176.8 us, 155.7 us
-     - 167.3 nA, 146.8 nA
+     - 176.5 us, 155.6 us
+     - 166.7 nA, 146.9 nA
 
 Every output ended alive (99.38 to 102.50 nA) and the three outputs agreed
 to the printed digits at every crossing. Every start-up settles within
@@ -1252,7 +1332,7 @@ to the printed digits at every crossing. Every start-up settles within
 two crossings that are also cases of the sign-off corners (ss, 0 C, 1.98 V
 and ff, 70 C, 1.62 V) read the same figures as those cases, because the
 lock's ss_cold takes high R and C and ff_hot low R and C. The DR8 state
-(ff, 0 C, 1.8 V) now peaks at 192.6 nA with the 1 us ramp, the highest of
+(ff, 0 C, 1.8 V) now peaks at 191.7 nA with the 1 us ramp, the highest of
 the crossings, because the held current there is 43 % high. No crossing
 made a block stop working, so no new row was added. The hand-over current
 spans 0.82 to 1.52 times nominal, and the margin at the hand-over is at

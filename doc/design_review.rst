@@ -227,7 +227,7 @@ plan added the two R cases.
        than a tenth of its margin (Design notes, Hand-over and re-arm). The
        hand-over rows stand out of reach in signoff/pending with their best
        figures. The vbias precharge now starts the hold near 0.95 V, which
-       brings this case from 196.7 to 186.3 us.
+       brings this case from 196.7 to 188.8 us (run G).
      - ``startup`` bench (rows handover_held_error, handover_vbias_error,
        handover_vba_error, handover_release_step and startup_settle) and
        ``step`` bench (stretch row step_recover).
@@ -237,8 +237,8 @@ plan added the two R cases.
      - high
      - Partly met. ``make startup-mismatch`` samples both supply ends at
        ss_cold and ff_hot, 40 samples, each recorded in the Design notes.
-       One ff_hot sample at 1.62 V settles in 200.4 us and five ss_cold
-       samples at 1.98 V peak at 201.8 to 214.1 nA.
+       On commit 2ced74f two ff_hot samples at 1.62 V settle in 202.4 us and
+       two ss_cold samples at 1.98 V peak at 201.9 and 206.1 nA.
      - ``make startup-mismatch``, outside CI.
    * - DR21
      - ss_cold, 1.62 V, dip to 1.0 V for 50 us. The core stays half alive,
@@ -247,8 +247,8 @@ plan added the two R cases.
      - The start-up re-arms when the rail falls within about 0.4 V of vbias
        after a release, through a latch that a slow first ramp cannot trip.
        Every dip of the dip bench at ss_cold and ff_hot recovers within
-       142.8 us. At tt (1.8 V) the re-armed start-up takes 157.4 us, so row
-       disturb_recover stays in signoff/pending.
+       142.8 us. At tt (1.8 V) the re-armed start-up takes 157.3 us in run G,
+       so row disturb_recover stays in signoff/pending.
      - ``make dip`` (24 cases, outside CI) and the ``disturb`` bench with
        its dip to 1.0 V for 50 us (rows disturb_recover and
        disturb_rearm_step).
@@ -257,8 +257,8 @@ plan added the two R cases.
        follows the rail and settling takes 201.8 us.
      - medium
      - Open. The hold reference still follows the rail, and the case
-       settles in 202.0 us at ss_cold, so row step_start_settle stays in
-       signoff/pending.
+       settles in 202.0 us at ss_cold in run G, so row step_start_settle stays
+       in signoff/pending.
      - ``startup_step`` bench (rows step_start_settle, step_start_dead,
        step_start_peak and the four step_start hand-over rows).
    * - DR23

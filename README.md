@@ -2,7 +2,7 @@
 
 azuref is a 100 nA resistorless current reference for SKY130, made to bias the chopper instrumentation amplifier of a wearable biopotential chip and its neighbours. It runs from 1.62 to 1.98 V and 0 to 70 C on a rail that it shares with switching microcontroller logic, and it sources three equal currents into nfet tail-mirror inputs.
 
-The core is a beta multiplier whose resistor is a triode nfet_01v8 stack, MR. Two diode-connected subthreshold nfets, MA and MB with K_B/K_A = 4, put eta*V_T*ln 4 (about 45 mV) across MR. A resistorless bias generator drives the gate of MR: a strong-inversion stack of MR's own unit device (MD2) followed by three subthreshold differential pairs. Its output tracks V_TH of MR plus an overdrive that rises slower than T, so the rising overdrive cancels the falling product of mobility and V_T. A five-transistor amplifier forces equal drain voltages on MA and MB. The start-up arms on a dead core and runs as a timeline: it pulls pg toward a target near nominal current, lifts vbias with a follower and holds ctrl on a diode, stops the boost on a timer paced by the core current, lets the bias generator relax for a second timer and then leaves ctrl to the amplifier, which runs from power-up. A cascoded pfet mirror with a 3-bit trim gives the outputs.
+The core is a beta multiplier whose resistor is a triode nfet_01v8 stack, MR. Two diode-connected subthreshold nfets, MA and MB with K_B/K_A = 4, put eta*V_T*ln 4 (about 45 mV) across MR. A resistorless bias generator drives the gate of MR: a strong-inversion stack of MR's own unit device (MD2) followed by three subthreshold differential pairs. Its output tracks V_TH of MR plus an overdrive that rises slower than T, so the rising overdrive cancels the falling product of mobility and V_T. A five-transistor amplifier forces equal drain voltages on MA and MB. The start-up arms on a dead core and runs as a timeline: it pulls pg toward a target near nominal current, lifts vbias with a follower and holds ctrl on a diode, stops the boost on a timer paced by the core current, lets the bias generator relax for a second timer and then leaves ctrl to the amplifier, which runs from power-up. If a brown-out later brings the rail within about 0.4 V of vbias, the start-up re-arms and runs again. A cascoded pfet mirror with a 3-bit trim gives the outputs.
 
 ```
                                             trim[2:0]
@@ -25,7 +25,7 @@ doc/datasheet.rst is the user guide: pins, operating conditions, every figure at
 
 ## Results
 
-The figures below come from run F, the sign-off run of signoff/azuref.toml that `.ci/run` made through `make test` on a fresh clone of commit 8a017ec with an empty HOME on 2026-12-25. The core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics with estimated wire loads. signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V, ss_cold is ss, 0 C, 1.62 V with high R and C, and ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows cover the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with ctrl held low until the rail reaches 1.62 V.
+The figures below come from run G, the sign-off run of signoff/azuref.toml that `.ci/run` made through `make test` on a fresh clone of commit 2ced74f with an empty HOME on 2026-12-25. The core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics with estimated wire loads. signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V, ss_cold is ss, 0 C, 1.62 V with high R and C, and ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows cover the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with ctrl held low until the rail reaches 1.62 V. The step-start rows come from a 1 us ramp to 1.62 V and a step to 1.98 V in 1 us at 21 us, at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -34,22 +34,30 @@ The figures below come from run F, the sign-off run of signoff/azuref.toml that 
 | temp_drift | at most 3 % | 0.95 % | 1.00 % | 0.90 % | core and bias generator extracted | met |
 | temp_drift_typical (stretch) | at most 1 % | 0.95 % |  |  | core and bias generator extracted | met, gates nothing |
 | line_regulation | at most 1 % | 0.059 % | 0.016 % | 0.076 % | core and bias generator extracted | met |
-| supply_current | at most 2.5 uA | 2.17 uA |  |  | core and bias generator extracted | met |
-| ripple_shift | at most 2 % | 0.115 % | 0.231 % | 0.022 % | core and bias generator extracted | met |
-| supply_sensitivity (stretch) | at most 10 %/V | 87.1 %/V | 98.8 %/V | 76.0 %/V | core and bias generator extracted | missed, gates nothing |
-| startup_settle | at most 200 us | 95.6 to 174.2 us | 135.3 to 191.9 us | 111.9 to 196.7 us | core and bias generator extracted | met |
+| supply_current | at most 2.5 uA | 2.18 uA |  |  | core and bias generator extracted | met |
+| ripple_shift | at most 2 % | 0.128 % | 0.178 % | 0.008 % | core and bias generator extracted | met |
+| supply_sensitivity (stretch) | at most 10 %/V | 87.1 %/V | 98.9 %/V | 76.0 %/V | core and bias generator extracted | missed, gates nothing |
+| startup_settle | at most 200 us | 96.0 to 175.1 us | 135.9 to 191.8 us | 116.6 to 188.8 us | core and bias generator extracted | met |
 | startup_alive | at least 50 nA | 100.46 to 100.52 nA | 99.47 to 99.48 nA | 102.43 to 102.50 nA | core and bias generator extracted | met |
-| startup_dead (own row) | at most 10 us | 0.00 to 7.25 us | 0.00 to 9.74 us | 0.00 to 6.79 us | core and bias generator extracted | met |
-| startup_peak (own row) | at most 200 nA | 119.8 to 176.9 nA | 120.0 to 188.1 nA | 110.5 to 152.0 nA | core and bias generator extracted | met |
-| phase_margin | at least 45 deg | 77.5 deg | 84.7 deg | 62.4 deg | core and bias generator extracted | met |
-| phase_margin_release (own row) | at least 45 deg | 69.1 deg, 118.9 nA | 83.5 deg, 105.0 nA | 57.0 deg, 111.1 nA | core and bias generator extracted | met |
-| phase_margin_low (own row) | at least 45 deg | 83.7 deg | 87.4 deg | 75.3 deg | core and bias generator extracted | met |
-| disturb_recover (own row) | at most 150 us | 33.0 to 152.6 us | 0.0 to 154.6 us | 38.3 to 157.6 us | core and bias generator extracted | missed after the 0.9 V dip, in signoff/pending |
+| startup_dead (own row) | at most 10 us | 0.00 to 7.25 us | 0.00 to 9.75 us | 0.00 to 6.79 us | core and bias generator extracted | met |
+| startup_peak (own row) | at most 200 nA | 120.3 to 179.4 nA | 120.2 to 189.7 nA | 112.2 to 154.5 nA | core and bias generator extracted | met |
+| handover_held_error (own row) | at most 4 % | 0.27 to 41.5 % | 7.1 to 54.8 % | 9.8 to 58.0 % | core and bias generator extracted | out of reach, in signoff/pending |
+| handover_vbias_error (own row) | at most 1 mV | 3.8 to 126.1 mV | 13.9 to 96.7 mV | 34.5 to 222.7 mV | core and bias generator extracted | out of reach, in signoff/pending |
+| handover_vba_error (own row) | at most 0.6 mV | 2.5 to 7.9 mV | 2.7 to 11.8 mV | 2.2 to 7.1 mV | core and bias generator extracted | out of reach, in signoff/pending |
+| handover_release_step (own row) | at most 1 % | 0.28 to 1.39 % | 0.10 to 2.01 % | 0.54 to 0.82 % | core and bias generator extracted | out of reach, in signoff/pending |
+| step_start_settle (own row) | at most 200 us | 184.5 us | 202.0 us | 148.0 us | core and bias generator extracted | missed at ss_cold, in signoff/pending |
+| step_start_dead, step_start_peak (own rows) | at most 10 us, 200 nA | 7.25 us, 179.5 nA | 9.74 us, 190.0 nA | 6.79 us, 154.3 nA | core and bias generator extracted | met |
+| step_start hand-over rows (own rows) | 4 %, 1 mV, 0.6 mV, 1 % | 37.3 %, 82.7 mV, 7.7 mV, 1.40 % | 54.8 %, 96.9 mV, 11.8 mV, 2.01 % | 9.9 %, 41.6 mV, 4.1 mV, 0.82 % | core and bias generator extracted | out of reach, in signoff/pending |
+| phase_margin | at least 45 deg | 77.5 deg | 84.8 deg | 62.4 deg | core and bias generator extracted | met |
+| phase_margin_release (own row) | at least 45 deg | 69.1 deg, 118.9 nA | 83.6 deg, 105.0 nA | 57.0 deg, 111.1 nA | core and bias generator extracted | met |
+| phase_margin_low (own row) | at least 45 deg | 83.8 deg | 87.4 deg | 75.4 deg | core and bias generator extracted | met |
+| step_recover (own row, stretch) | no limit | 65.0 us | 71.8 us | 59.9 us | core and bias generator extracted | measured |
+| disturb_recover (own row) | at most 150 us | 33.6 to 157.3 us | 0.0 to 138.6 us | 38.4 to 140.2 us | core and bias generator extracted | missed at tt after the re-armed dips, in signoff/pending |
 | disturb_rearm_step (own row) | 0 | 0 | 0 | 0 | core and bias generator extracted | met |
-| operating current of the temp, trim, psr, loop, handover and noise benches (own rows) | 90 to 115 nA | 100.50 to 100.51 nA | 99.48 to 99.49 nA | 102.45 to 102.46 nA | core and bias generator extracted | met |
-| their operating point against the power-up (own rows) | at most 0.1 % | 0.0015 % | 0.0016 to 0.0041 % | 0.0006 to 0.0012 % | core and bias generator extracted | met |
+| operating current of the temp, trim, psr, loop, handover and noise benches (own rows) | 90 to 115 nA | 100.50 to 100.51 nA | 99.48 to 99.49 nA | 102.44 to 102.46 nA | core and bias generator extracted | met |
+| their operating point against the power-up (own rows) | at most 0.1 % | 0.0015 to 0.0023 % | 0.0016 to 0.0025 % | 0.0007 to 0.0012 % | core and bias generator extracted | met |
 | temp_walk_step (own row) | at most 2 % | 0.155 % | 0.159 % | 0.150 % | core and bias generator extracted | met |
-| mismatch_out1 to 3 | sigma/mean at most 0.05 | 0.024, 0.024, 0.024 | | | core and bias generator extracted, 30 samples | met |
+| mismatch_out1 to 3 | sigma/mean at most 0.05 | 0.024, 0.024, 0.025 | | | core and bias generator extracted, 30 samples | met |
 | trim_monotonic | 1 | 1 | 1 | 1 | core and bias generator extracted | met |
 | trim_range (stretch) | no limit | 28.3 % | 28.3 % | 27.9 % | core and bias generator extracted | measured |
 | trim_step (stretch) | no limit | 4.05 % | 4.08 % | 4.39 % | core and bias generator extracted | measured |
@@ -62,9 +70,9 @@ The figures below come from run F, the sign-off run of signoff/azuref.toml that 
 | temp_drift_extracted, bias generator run | at most 3 % | 0.95 % | 1.00 % | 0.90 % | bias generator extracted, other blocks schematic | met, SIGNOFF PASS |
 | DRC and LVS, core and bias generator | zero errors, match | pass | | | layout | met |
 
-No release has been cut. signoff/pending holds one row that the sign-off reads, disturb_recover, which misses 150 us after the dip to 0.9 V for 20 us (152.6 to 157.6 us), and the rows of the parts that are not built yet. `signoff run signoff/azuref.toml` therefore ends in SIGNOFF OPEN, and `signoff run --release` fails. The start-up settles within the specification's 200 us everywhere but misses the 150 us target in five of its twelve cases after three recorded attempts (Design notes, Start-up as a timeline). The ripple_shift figures are means over 20 to 60 us after the ripple starts, which read higher than the 20 to 100 us of earlier runs (Design notes, Operating points and CI time).
+No release has been cut. `signoff run signoff/azuref.toml` ends in SIGNOFF OPEN, and `signoff run --release` fails, because signoff/pending holds rows that the sign-off reads: disturb_recover misses 150 us at tt (157.3 us, where the dips to 0.9 and 1.0 V re-arm the start-up at 1.8 V), step_start_settle misses 200 us at ss_cold (202.0 us), and the eight hand-over rows stand out of reach after the three recorded attempts (Hand-over attempt 1 to 3). The mismatch samples of `make startup-mismatch` also miss the release's bar in a few cases (Design notes, Hand-over and re-arm). The start-up settles within the specification's 200 us in every sign-off case, and within the 150 us target in 8 of the 12.
 
-Faults: the swapped amplifier inputs fail iout_typical (226.8 nA), MD2 fed from five pg units instead of twenty fails model_drift (4.47 to 4.87 %), and the dropped MR unit fails LVS, each in the faults check of run F. The crossings of the ranges in the Design notes were run on the first release's start-up and have not been rerun.
+Faults: the swapped amplifier inputs fail iout_typical (202.0 nA), and MD2 fed from five pg units instead of twenty fails model_drift (4.47 to 4.87 %), each in the faults check of run G; the dropped MR unit fails LVS in the core configuration. `make crossings`, `make startup-mismatch` and `make dip` were rerun on 2ced74f and are recorded in the Design notes, misses included.
 
 ## Pins
 
@@ -82,13 +90,13 @@ Faults: the swapped amplifier inputs fail iout_typical (226.8 nA), MD2 fed from 
 | azuref_core | spice/azuref_core.spice | layout/azuref_core.tcl | pg diode set by ctrl, branches A and B at 200 nA each, MA, MB, MR |
 | azuref_biasgen | spice/azuref_biasgen.spice | layout/azuref_biasgen.tcl | MD1 tail reference, 15-unit MD2 stack at 400 nA, three subthreshold pairs, vbias filter cap |
 | azuref_amp | spice/azuref_amp.spice | | five-transistor amplifier with pfet inputs on va and vb, output ctrl, 6.4 pF cap_mim_m3_1, running from power-up |
-| azuref_startup | spice/azuref_startup.spice | | alive sense (copy of branch A over MR-like devices), pg pull-down toward a boost target, vbias follower, held ctrl level, boost and relax timers, hold and boost outputs |
+| azuref_startup | spice/azuref_startup.spice | | alive sense (copy of branch A over MR-like devices), pg pull-down toward a boost target, vbias follower, held ctrl level, boost and relax timers, hold and boost outputs, re-arm on a collapsed bias with its pgood latch |
 | azuref_mirror | spice/azuref_mirror.spice | | cascoded pfet outputs with binary trim legs, trim inverters |
 | azuref | spice/azuref.spice | | top level, wiring only, includes the five blocks |
 
 Every block is a hand-written SPICE subcircuit of kit devices. The core and the bias generator are drawn by short Magic Tcl scripts that place the kit's device generators and draw each wire: MA and MB in one common-centroid array with dummies, the pg diode and the two branch pfet groups interdigitated, MR and MD2 as rows of one orientation, and each differential pair common-centroid with its tails. `make layout` writes build/layout/*.gds, which is never committed. The pictures doc/azuref_core_layout.png and doc/azuref_biasgen_layout.png are made from those files by doc/layout_png.py with the klayout module.
 
-The testbenches in benches/ are plain ngspice decks. Each feeds vdd through 10 ohm, ties the trim pins through 1 kohm and loads every output with benches/tail_load.spice.
+The testbenches in benches/ are plain ngspice decks. Each feeds vdd through 10 ohm, ties the trim pins through 1 kohm and loads every output with benches/tail_load.spice. The startup bench also prints the state at the hand-over (the output, vbias and vb - va against their settled values, 0.5 us before hold falls, and the output's step over the release) and the peak supply current. The startup_step bench steps the rail from 1.62 to 1.98 V during the boost, the step bench steps the amplifier's input offset by 2 mV once the reference has settled, the disturb bench applies dips, a move to 1.62 V and steps of the rail, and the dip bench (outside CI) applies one dip of a given depth and width.
 
 A self-biased reference has a dead-core solution besides its working one, so every bench that solves an operating point (temp, trim, psr, loop, handover, noise) first powers the reference up for 0.6 ms in the same deck. benches/settled.spice gives nodesets for every node with a second stable state, and benches/powerup.spice moves the analog ones to the end of the power-up. The bench then prints the operating current and its largest difference from the power-up (outputs and supply current), and own rows hold the current to 90 to 115 nA and the difference to 0.1 % at every corner, so that a false state fails instead of giving a figure. The temp bench then walks 0 to 70 C by 5 C, each point an operating point from nodesets of the point before it, and prints the largest step between neighbouring points, which an own row holds to 2 %. The trim bench solves one operating point a code. The line bench keeps its slow supply ramp in a transient. The loop and handover benches open the amplifier loop in benches/open_loop.spice, which is closed for the power-up. The supply current and the mismatch rows still come from the op bench's power-up transient, because a latch can rest between its levels in an operating point.
 
@@ -105,10 +113,11 @@ You need the chip machine image: ngspice 45, OpenVAF, Magic 8.3, the SKY130 PDK 
 | `make sim` | draws the layouts if they are missing, then runs the op bench at tt and prints the three output currents and the supply current |
 | `make layout` | draws the core and the bias generator into build/layout |
 | `make test` | runs pytest, draws the layouts, then `signoff run` on every configuration in signoff/ side by side (the drawn blocks on two cores each, at a lower priority), then prints each log and signoff/pending |
-| `make temp CORNER=ff_hot` | runs one bench at one corner (op, trim, temp, line, ripple, psr, startup, disturb, loop, noise) |
+| `make temp CORNER=ff_hot` | runs one bench at one corner (op, trim, temp, line, ripple, psr, startup, startup_step, disturb, step, loop, handover, noise) |
 | `make startup-mismatch` | runs the startup bench with 10 mismatch samples at ss_cold and ff_hot, 1 us ramp, both supply ends, outside CI |
+| `make dip` | runs the dip bench at ss_cold and ff_hot for dips to 0.6, 0.9, 1.0 and 1.3 V of 2, 20 and 50 us, outside CI |
 | `make overdrive CORNER=tt` | runs the overdrive design bench, which has no row |
-| `make crossings` | runs op, loop and startup once at the crossings of the supply, temperature and process ranges, outside CI |
+| `make crossings` | runs op, loop, handover and startup once at the crossings of the supply, temperature and process ranges, outside CI |
 | `make model CORNER=tt` | fits the Verilog-A model at one corner and compares it with the transistors |
 | `make model-sweep` | fits the model at the three corners, then runs it over 0 to 70 C in 1 C steps, 1.62 to 1.98 V in 10 mV steps, every trim code and 1 to 100 mVpp of ripple, outside CI |
 | `make plots RUN="..."` | draws the datasheet plots in doc/plots from the last sign-off run, naming that run on each; needs matplotlib, which CI does not install |
@@ -119,4 +128,4 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 
 Two parts of the specification are not built yet: the start-up trim search and the second 10 nA range, which it places in later releases. The trim search brings the first logic, and with it the logic items of the sign-off (a self-checking testbench, an Icarus reset test that fails on any unknown output, the kit's stock OpenROAD flow and a planted logic fault). Each of these parts stands as its own row in signoff/pending, under a key with no colon, until it lands.
 
-`.ci/run` on a fresh clone of 8a017ec with an empty HOME (run F) passed on 2026-12-25 on an 8-core machine in 11 min 7 s, `make test` in 666 s. The spec check of signoff/azuref.toml took 496 s and its faults check 154 s, and the two drawn-block configurations ran beside it and ended first. The longest runs are the start-up runs with the 1 ms ramp at ff_hot (up to 319 s) and the model bench (166 to 201 s). Two clean-clone runs of nearly the same code on the same machine earlier that day took 14 min 45 s and 16 min 51 s, so the time varies with the machine's load by about half.
+`.ci/run` on a fresh clone of 2ced74f with an empty HOME (run G) passed on 2026-12-25 on an 8-core machine in 15 min 40 s. The spec check of signoff/azuref.toml took 714 s and its faults check 183 s, and the two drawn-block configurations ran beside it and ended with it. The longest runs are the start-up runs with the 1 ms ramp at ff_hot (527 s to 1.98 V and 358 s to 1.62 V) and the model bench (205 to 278 s). Run F of the previous start-up took 11 min 7 s, with 319 s for the longest start-up run.
