@@ -544,6 +544,12 @@ def handover(t, vdd, hold, y, vbias, vba, before=0.5e-6, after=2e-6, tail=0.02):
     }
 
 
+def keep_largest(store, figures):
+    for key, value in figures.items():
+        if key != "release_s" and (key not in store or abs(value) > abs(store[key])):
+            store[key] = value
+
+
 def run_startup(args, folder):
     settles = []
     finals = []
@@ -552,7 +558,8 @@ def run_startup(args, folder):
     worst = {}
     supply_peak = None
     for name in args.files:
-        table = load(folder, name, ("time", "vdd") + OUTPUTS + ("hold", "vbias", "vba"), 5)
+        supply_column = ("idd",) if name == args.supply_file else ()
+        table = load(folder, name, ("time", "vdd") + OUTPUTS + ("hold", "vbias", "vba") + supply_column, 5)
         file_worst = {}
         t = table["time"]
         outputs = [table[output] for output in OUTPUTS]
@@ -563,11 +570,8 @@ def run_startup(args, folder):
                 figures = handover(t, table["vdd"], table["hold"], table[output], table["vbias"], table["vba"])
             except MeasureError as error:
                 raise MeasureError(f"{name} {output}: {error}") from None
-            for key, value in figures.items():
-                if key != "release_s" and (key not in worst or abs(value) > abs(worst[key])):
-                    worst[key] = value
-                if key != "release_s" and (key not in file_worst or abs(value) > abs(file_worst[key])):
-                    file_worst[key] = value
+            keep_largest(worst, figures)
+            keep_largest(file_worst, figures)
         try:
             deads.append(dead_time(t, table["vdd"], outputs))
             peaks.append(peak_value(t, outputs))
@@ -578,8 +582,8 @@ def run_startup(args, folder):
                  f"longest dead span {deads[-1] * 1e6:.4g} us, peak {peaks[-1] * 1e9:.4g} nA")
 
         # Take the supply current of the copy that has a meter
-        if name == args.supply_file:
-            supply = load(folder, name, ("time", "idd"), 5)["idd"]
+        if supply_column:
+            supply = table["idd"]
             settled = final_value(t, supply)
             if settled <= 0:
                 raise MeasureError(f"{name}: settled supply current {settled:g} A is not positive")
