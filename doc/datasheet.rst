@@ -392,14 +392,17 @@ outputs. The start-up arms on the ramp, pulls the core toward nominal
 current while it charges the bias generator, and then hands over to the
 amplifier in two timed steps. During the first 50 to 75 us it draws 3.4 to
 9.5 uA from vdd at tt, with a spike of up to 36 uA for less than 1 us when
-the boost ends, and the reference then settles to about 2.2 uA in all,
-outputs included. If a brown-out brings the rail within about 0.4 V of the
-bias generator's output, the start-up re-arms and runs again as on
-power-up. At ss_cold and ff_hot every dip of 2 to 50 us to 0.6 to 1.3 V
-recovers within 143 us of the rail's return, and at tt (1.8 V) the dips to
-0.9 and 1.0 V recover in about 157 us. A step of the rail between 1.62 and
-1.98 V re-arms nothing. A rail that steps from 1.62 to 1.98 V while the
-start-up runs can take up to 202 us to settle (ss_cold).
+the boost ends (a scratch copy of the startup bench at tt, Design notes,
+Hand-over and re-arm), and the reference then settles to about 2.2 uA in
+all, outputs included (supply_current, run G). If a brown-out brings the
+rail within about 0.4 V of the bias generator's output, the start-up
+re-arms and runs again as on power-up. At ss_cold and ff_hot every dip of
+2 to 50 us to 0.6 to 1.3 V recovers within 143 us of the rail's return
+(``make dip`` on commit 2ced74f), and at tt (1.8 V) the dips to 0.9 and
+1.0 V recover in 157.3 us (disturb bench, run G). A step of the rail
+between 1.62 and 1.98 V re-arms nothing (disturb_rearm_step, run G). A rail
+that steps from 1.62 to 1.98 V while the start-up runs takes up to 202.0 us
+to settle (startup_step bench at ss_cold, run G).
 Every bench feeds it through 10 ohm with no decoupling capacitor, and every
 row above is measured that way. Supply ripple moves the mean output current.
 The ripple_shift row is the shift for 50 mVpp of square ripple at 10 MHz

@@ -915,6 +915,28 @@ that a start-up released while the rail is still low (a 1 ms ramp
 releases near 1.4 V) cannot re-arm itself before the rail is up. The
 re-arm adds 13 transistors and about 4 nA at tt.
 
+Failures met on the way, in scratch copies of the startup deck or in
+``signoff sim`` of the bench named:
+
+Re-arm during the start-up.
+  The first sensor pulled sense up through one pfet whenever uvd was low.
+  While the start-up runs, uvs starts near the rail, so the sensor was off
+  and held sense high, which moved the hand-over 11 to 17 us later at the
+  three corners and both supply ends. The pull-up now acts only through pgood, which hold
+  clears.
+
+Narrow long devices at ss_cold, again.
+  The first sensor used W 0.42 um devices of L 4 to 20 um, and every
+  ss_cold start-up stopped on a failed transient operating point in
+  ``signoff sim`` of the startup bench, as the note on narrow long devices
+  above warns. The sensor's long devices are now W 0.6 um.
+
+A nodeset on uvs.
+  A nodeset of vbias - 0.5 V on uvs, added to help the temperature walk at
+  ff_hot, sent one point of the walk to a dead state (walk step
+  9.6e5 %). It was taken out, and the walk was mended by the precharge
+  stack above instead.
+
 The start-up now has 131 transistors and 4 MIM capacitors, against 118 and
 4 before: 6 in the sensor and its pull-up and 7 in the latch.
 
