@@ -11,7 +11,7 @@ LAYOUTS := build/layout/azuref_core.gds build/layout/azuref_biasgen.gds
 
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
 
-.PHONY: sim test pytest signoff layout crossings startup-mismatch dip overdrive model model-sweep plots $(BENCHES)
+.PHONY: sim test pytest signoff release layout crossings startup-mismatch dip overdrive model model-sweep plots $(BENCHES)
 
 # main job: output and supply currents at tt
 sim: layout
@@ -40,7 +40,7 @@ signoff:
 	  name=$$(basename $$config .toml); \
 	  case $$name in azuref) cores=$(CORES); priority=0 ;; *) cores=2; priority=10 ;; esac; \
 	  echo "signoff run $$config -j $$cores, started $$(date +%T)"; \
-	  nice -n $$priority signoff run $$config -j $$cores > build/ci/$$name.log 2>&1 & pids="$$pids $$!"; \
+	  nice -n $$priority signoff run $$config -j $$cores $(SIGNOFF_FLAGS) > build/ci/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; set -- $$pids; for config in $(CONFIGS); do \
 	  wait $$1 || status=1; shift; \
@@ -49,6 +49,10 @@ signoff:
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# the release bars on every configuration, where nothing may stay open
+release: layout
+	$(MAKE) signoff SIGNOFF_FLAGS=--release
 
 # one bench at one corner, for example: make temp CORNER=ff_hot
 $(BENCHES): layout

@@ -23,7 +23,7 @@
 + v(xdut.xbias.v1)={set_v1} v(xdut.xbias.v2)={set_v2} v(xdut.xmirror.cascode_gate)={set_cascode}
 
 * start-up released: sense low, both timers run out, hold and casdown low,
-* the collapse sensor on and pgood set
+* the hold reference off, the collapse sensor on and pgood set
 .nodeset v(xdut.xstart.sense)=0 v(xdut.xstart.armb)={vdd} v(xdut.xstart.armed)=0
 + v(xdut.xstart.clo)=0 v(xdut.xstart.t1)={vdd} v(xdut.xstart.b1)=0
 + v(xdut.xstart.boostb)={vdd} v(xdut.xstart.boost)=0 v(xdut.xstart.t2)={vdd}
@@ -31,4 +31,5 @@
 + v(xdut.xstart.holdb)={vdd} v(xdut.casdown)=0 v(xdut.xstart.hg)=0
 + v(xdut.xstart.hsrc)=0 v(xdut.xstart.hm)={set_hm} v(xdut.xstart.uvd)={vdd}
 + v(xdut.xstart.pgoodb)=0 v(xdut.xstart.pgood)={vdd} v(xdut.xstart.re)={vdd}
-+ v(xdut.xstart.pgs)=0
++ v(xdut.xstart.pgs)=0 v(xdut.xstart.a)=0 v(xdut.xstart.b)={vdd}
++ v(xdut.xstart.hgt)=0 v(xdut.xstart.kk)=0

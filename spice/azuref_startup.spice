@@ -104,22 +104,57 @@ xhip holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 xhin holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold current reference
-* The stack's gate sits at two V_GS, not at vdd, so its overdrive rises at
-* the slow and cold corners, where mobility is lower. Four wider units feed
-* hg rather than three narrow ones with the same current, because with three
-* the 1 ms ramps took four times as many Newton iterations near 0.6 V.
-xhc0 hg holdb hc1 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ four long units, up within 3 us of arming
-xhc1 hc1 holdb hc2 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xhc2 hc2 holdb hc3 vdd sky130_fd_pr__pfet_01v8 w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xhc3 hc3 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18
+* A small copy of the core's law, eta*V_T*ln 4 across a triode stack,
+* sets the hold current, so that it stays within a few percent of the
+* core's final current at any corner and rail. The stack's gate sits two
+* diode drops up, whose overdrive rises with temperature as mobility falls.
+xpa a b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 55 nA a branch, L 8 keeps the ratio flat over the rail
+xpb b b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xph hgt b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds the gate diodes
+xna a a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ K_A, weak inversion at 55 nA, 64 um2 for matching
+xnb0 bc a r vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ K_B = 4 units, eta*V_T*ln 4 across the stack as in the core
+xnb1 bc a r vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb2 bc a r vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb3 bc a r vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbc b hd bc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode holds K_B's drain near 0.2 V at any rail; low V_T fits under hd at ss_cold
+xr0 r hgt r1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ four triode units, about 0.8 Mohm, 55 nA
+xr1 r1 hgt r2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xr2 r2 hgt r3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xr3 r3 hgt vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xd0 hgt hgt hd vss sky130_fd_pr__nfet_01v8 w=0.8 l=12 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ two drops; longer ones tilt the hot corner up but leave xph no headroom at ss_cold, 1.62 V
+xd1 hd hd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=12 ad=0.23 as=0.23 pd=2.18 ps=2.18
+
+* hold reference kick
+* The reference also rests at zero current. While a sits about 0.1 V
+* below its working level, kk pulls b down and the branches start.
+xkip kk holdb kp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four long units, about 0.1 uA while held
+xkip1 kp1 holdb kp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkip2 kp2 holdb kp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkip3 kp3 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkin kk a vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 times K_A's W/L, trips below a's working level
+xk b kk ks vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so kk near its trip point adds no current at 1.98 V
+xks ks hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkoff kk holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* hold reference off once released
+xbo b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xao a holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xho hgt holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* hold current out
+xhnc hm hd hnc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, as for K_B
+xhn0 hnc a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ seven K_A copies, about 380 nA, twice the core's pg current
+xhn1 hnc a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhn2 hnc a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhn3 hnc a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhn4 hnc a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhn5 hnc a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhn6 hnc a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhmd hm hm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4 L 4 halves the mirror's share of the hold mismatch
+xhm hsrc hm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhc hg hm vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ about 115 nA for the pull-down pair's tail
 xhg0 hg hg hg1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xhg1 hg1 hg1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xhn0 hm hg hn1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ four long units, slower and colder corners give more overdrive
-xhn1 hn1 hg hn2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xhn2 hn2 hg hn3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xhn3 hn3 hg vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xhmd hm hm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhm hsrc hm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ctrl hold level
 * ctrl sits on a diode of twice the ctrl nfets' width, so the core runs
@@ -132,7 +167,7 @@ xhd3 hsrc hsrc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 
 xhpass ctrl hold hsrc vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * pg target and cascode pull-down level while boosting
-xhqp hq hm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhqp hq hm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhq hq hq vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one ctrl nfet unit at the hold current
 xcdp casdown boost hq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes hq to the mirror's cascode pull-down while boosting
 xcdn casdown boostb cds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -152,8 +187,8 @@ xbtsw bt boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 
 * vbias precharge follower
 * The follower lifts vbias to about 0.95 V at 1.62 V, so the hold starts
-* with vbias near its working level. It follows the hold reference up to
-* about 1.15 V at 1.98 V, and it is off once the boost ends. Six W 1 units
+* with vbias near its working level, about 1.04 V at 1.98 V, and it is
+* off once the boost ends. Six W 1 units
 * gave the same level but left five floating nodes once off, and the
 * temperature walk at ff_hot then needed the transient fallback.
 xpv vp hm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -195,26 +230,30 @@ xhsoff hsrc holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=
 * estimated wire loads
 * Every port and every net that spans the block is loaded with half the
 * perimeter of the planned square of minimum-width metal1. The square holds
-* the three MIM caps (0.92 pF, 924 um2) and about 1,700 um2 of devices
-* (51 um a side, 102 um of wire). Metal1 over substrate is 0.0848 fF/um at
+* the four MIM caps (1.0 pF, 1,024 um2) and about 3,200 um2 of devices
+* (65 um a side, 130 um of wire). Metal1 over substrate is 0.0848 fF/um at
 * 0.14 um width, from the nominal values in the kit's Magic extraction
 * rules (25.78 aF/um2 area plus 40.57 aF/um fringe on each edge). Remove
 * these once the block is drawn, because its extracted netlist then carries
 * the real wiring.
-cwire_pg pg vss 8.7f
-cwire_ctrl ctrl vss 8.7f
-cwire_vbias vbias vss 8.7f
-cwire_va va vss 8.7f
-cwire_hold hold vss 8.7f
-cwire_casdown casdown vss 8.7f
-cwire_sense sense vss 8.7f
-cwire_armed armed vss 8.7f
-cwire_boostb boostb vss 8.7f
-cwire_holdb holdb vss 8.7f
-cwire_hg hg vss 8.7f
-cwire_hm hm vss 8.7f
-cwire_hsrc hsrc vss 8.7f
-cwire_uvs uvs vss 8.7f
-cwire_uvd uvd vss 8.7f
-cwire_pgoodb pgoodb vss 8.7f
+cwire_pg pg vss 11f
+cwire_ctrl ctrl vss 11f
+cwire_vbias vbias vss 11f
+cwire_va va vss 11f
+cwire_hold hold vss 11f
+cwire_casdown casdown vss 11f
+cwire_sense sense vss 11f
+cwire_armed armed vss 11f
+cwire_boostb boostb vss 11f
+cwire_holdb holdb vss 11f
+cwire_hg hg vss 11f
+cwire_hm hm vss 11f
+cwire_hsrc hsrc vss 11f
+cwire_uvs uvs vss 11f
+cwire_uvd uvd vss 11f
+cwire_pgoodb pgoodb vss 11f
+cwire_a a vss 11f
+cwire_b b vss 11f
+cwire_hgt hgt vss 11f
+cwire_hd hd vss 11f
 .ends azuref_startup
