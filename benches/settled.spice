@@ -8,7 +8,7 @@
 * dead core or a 34 nA state. Levels that follow the rail are set from vdd.
 .param set_pg={vdd-0.9} set_ctrl=0.49 set_va=0.45 set_vb=0.45
 .param set_vbias=1.04 set_nt=0.49 set_v0=0.92 set_v1=0.96 set_v2=1.0
-.param set_cascode={vdd-1.15} set_hm={vdd-0.5}
+.param set_cascode={vdd-1.15} set_hm={vdd}
 
 * Newton from these levels needs more than the default 100 iterations at the
 * far end of a temperature sweep, and gmin stepping then takes ten times as
@@ -32,4 +32,7 @@
 + v(xdut.xstart.hsrc)=0 v(xdut.xstart.hm)={set_hm} v(xdut.xstart.uvd)={vdd}
 + v(xdut.xstart.pgoodb)=0 v(xdut.xstart.pgood)={vdd} v(xdut.xstart.re)={vdd}
 + v(xdut.xstart.pgs)=0 v(xdut.xstart.a)=0 v(xdut.xstart.b)={vdd}
-+ v(xdut.xstart.hgt)=0 v(xdut.xstart.kk)=0
++ v(xdut.xstart.hgt)=0 v(xdut.xstart.kk)=0 v(xdut.xstart.hd)=0 v(xdut.xstart.bc)=0
++ v(xdut.xstart.hnc)=0 v(xdut.xstart.r)=0 v(xdut.xstart.r1)=0 v(xdut.xstart.r2)=0
++ v(xdut.xstart.r3)=0 v(xdut.xstart.kp1)={vdd} v(xdut.xstart.kp2)={vdd}
++ v(xdut.xstart.kp3)={vdd}
