@@ -1,12 +1,9 @@
 * azuref power-up to the settled state
 
 .control
-* power up from zero, average the last 100 us
-* uic starts every node at zero with the supply, so no operating point is
-* solved at full supply first. With the MD2 feed fault at ss_cold that
-* operating point found no solution and fell back to the transient.
+* power up, average the last 100 us
 let powerup = vector(4)
-tran 0.5u 0.6m uic
+tran 0.5u 0.6m
 meas tran powerup_i1 avg i(vmeas1) from=0.5m to=0.6m
 meas tran powerup_i2 avg i(vmeas2) from=0.5m to=0.6m
 meas tran powerup_i3 avg i(vmeas3) from=0.5m to=0.6m

@@ -65,9 +65,12 @@ Supply ripple                  50 mVpp square at 10 MHz on the pin is characteri
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from run G, the sign-off run of
-signoff/azuref.toml that ``.ci/run`` made on a fresh clone of commit 2ced74f
-with an empty HOME on 2026-12-25. In the column "From", "extracted" means
+The start-up, step-start and disturb rows come from run L, ``make
+release`` on a fresh clone of commit 832c277 on 2026-12-25, and every
+other figure from run G, the sign-off run of signoff/azuref.toml that
+``.ci/run`` made on a fresh clone of commit 2ced74f with an empty HOME on
+the same day. The start-up's hold reference changed between them and is
+off in the settled state. In the column "From", "extracted" means
 that the core and the bias generator are their extracted layouts
 (capacitance only) while the amplifier, the start-up and the mirror are
 their schematics with estimated wire loads, and "model" means the Verilog-A
@@ -89,16 +92,16 @@ line_regulation           at most 1 %      0.059 %        0.016 %   0.076 %    e
 supply_current            at most 2.5 uA   2.18 uA                             extracted
 ripple_shift              at most 2 %      0.13 %         0.18 %    0.01 %     extracted
 supply_sensitivity (1)    at most 10 %/V   87.1 %/V       98.9 %/V  76.0 %/V   extracted
-startup_settle (2)        at most 200 us   175.1 us       191.8 us  188.8 us   extracted
+startup_settle (2)        at most 200 us   143.8 us       152.3 us  135.9 us   extracted
 startup_alive             at least 50 nA   100.46 nA      99.47 nA  102.43 nA  extracted
-startup_dead (3)          at most 10 us    7.25 us        9.75 us   6.79 us    extracted
-startup_peak (3)          at most 200 nA   179.4 nA       189.7 nA  154.5 nA   extracted
-step_start_settle (7)     at most 200 us   184.5 us       202.0 us  148.0 us   extracted
+startup_dead (3)          at most 10 us    5.72 us        7.23 us   5.22 us    extracted
+startup_peak (3)          at most 200 nA   149.7 nA       141.7 nA  152.0 nA   extracted
+step_start_settle (7)     at most 200 us   153.5 us       162.7 us  104.2 us   extracted
 phase_margin              at least 45 deg  77.5 deg       84.8 deg  62.4 deg   extracted
 phase_margin_release (4)  at least 45 deg  69.1 deg       83.6 deg  57.0 deg   extracted
 phase_margin_low (4)      at least 45 deg  83.8 deg       87.4 deg  75.4 deg   extracted
 step_recover (1) (3)      none             65.0 us        71.8 us   59.9 us    extracted
-disturb_recover (5)       at most 150 us   157.3 us       138.6 us  140.2 us   extracted
+disturb_recover (5)       at most 150 us   134.7 us       118.0 us  129.3 us   extracted
 disturb_rearm_step (3)    0                0              0         0          extracted
 mismatch_out1 to 3 (6)    at most 0.05     0.024, 0.024,                       extracted
                                            0.025                               
@@ -117,8 +120,8 @@ its limit.
 
 (2) The worst of the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with
 ctrl held low until the rail reaches 1.62 V. The 150 us target of the
-start-up design is met in 8 of the twelve cases (Design notes, Hand-over
-and re-arm).
+start-up design is met in 11 of the twelve cases (Design notes, Hold from
+the core's law).
 
 (3) A row of the project's own configuration, not of the specification.
 startup_dead is the longest spell after the rail reaches 1.62 V with every
@@ -133,25 +136,27 @@ fitted model over 0 to 70 C in 1 C steps.
 lowest current after the hand-over. The bench solves the free loop from
 nodesets of the held state.
 
-(5) Own row, missed at tt and listed in signoff/pending. The dips to 0.9 V
-for 20 us and 1.0 V for 50 us re-arm the start-up and recover in 157.3 us
-at 1.8 V, against 138.6 and 140.2 us at ss_cold and ff_hot. The other events
-(dip to 1.2 V for 5 us, a move to 1.62 V, a step to 1.98 V and back)
-recover within 63 us without a re-arm.
+(5) Own row. The dips to 0.9 V for 20 us and 1.0 V for 50 us re-arm the
+start-up and recover within 134.7 us. The other events (dip to 1.2 V for
+5 us, a move to 1.62 V, a step to 1.98 V and back) recover without a
+re-arm.
 
 (6) sigma/mean of 30 fixed-seed mismatch samples at tt.
 
 (7) Own row: a 1 us ramp to 1.62 V and a step to 1.98 V in 1 us at 21 us,
-while the start-up boosts. Missed at ss_cold and listed in signoff/pending,
-because the hold reference follows the rail. The state at the hand-over is
-printed with the start-up runs (held current, vbias and vb - va against
-their settled values, and the step over the release); it misses its own
-rows, which stand out of reach (Design notes, Hand-over and re-arm).
+while the start-up boosts. The state at the hand-over is printed with the
+start-up runs (held current, vbias and vb - va against their settled
+values, and the step over the release). The release step meets its own
+row, and the other three stand out of reach (Design notes, Hold from the
+core's law).
 
-DRC and LVS of the core and the bias generator pass in run G. Each planted
-fault is caught there: swapped amplifier inputs fail iout_typical
-(202.0 nA), MD2 fed from five pg units instead of twenty fails model_drift
-(4.47 to 4.87 %), and an MR unit dropped from the core layout fails LVS.
+DRC and LVS of the core and the bias generator pass in run G. There, the
+swapped amplifier inputs fail iout_typical (202.0 nA), MD2 fed from five
+pg units instead of twenty fails model_drift (4.47 to 4.87 %), and an MR
+unit dropped from the core layout fails LVS. With the present start-up the
+MD2 feed fault is not shown caught, because its faulted copy's model bench
+falls back to the transient operating point at ss_cold (run K, Design
+notes, Hold from the core's law).
 
 Every bench that solves an operating point starts it from the end of a
 0.6 ms power-up in the same deck, and own rows hold its output current to
@@ -390,19 +395,21 @@ and settles within 1 % in 200 us at every corner (rows startup_dead,
 startup_peak and startup_settle). Allow 200 us before you rely on the
 outputs. The start-up arms on the ramp, pulls the core toward nominal
 current while it charges the bias generator, and then hands over to the
-amplifier in two timed steps. During the first 50 to 75 us it draws 3.4 to
-9.5 uA from vdd at tt, with a spike of up to 36 uA for less than 1 us when
-the boost ends (a scratch copy of the startup bench at tt, Design notes,
-Hand-over and re-arm), and the reference then settles to about 2.2 uA in
-all, outputs included (supply_current, run G). If a brown-out brings the
+amplifier in two timed steps. During the first 50 to 75 us it draws 4.1 to
+9.2 uA from vdd at tt, with spikes of up to 56 uA for less than 1 us when
+the hold reference starts and at the release (a scratch copy of the
+startup bench at tt, Design notes, Hold from the core's law), and the
+reference then settles to about 2.2 uA in all, outputs included
+(supply_current, run G). If a brown-out brings the
 rail within about 0.4 V of the bias generator's output, the start-up
 re-arms and runs again as on power-up. At ss_cold and ff_hot every dip of
 2 to 50 us to 0.6 to 1.3 V recovers within 143 us of the rail's return
-(``make dip`` on commit 2ced74f), and at tt (1.8 V) the dips to 0.9 and
-1.0 V recover in 157.3 us (disturb bench, run G). A step of the rail
-between 1.62 and 1.98 V re-arms nothing (disturb_rearm_step, run G). A rail
-that steps from 1.62 to 1.98 V while the start-up runs takes up to 202.0 us
-to settle (startup_step bench at ss_cold, run G).
+(``make dip`` on commit 2ced74f, with the previous hold), and the disturb
+bench's dips to 0.9 and 1.0 V recover within 134.7 us at every corner
+(run L). A step of the rail between 1.62 and 1.98 V re-arms nothing
+(disturb_rearm_step, run L). A rail that steps from 1.62 to 1.98 V while
+the start-up runs takes up to 162.7 us to settle (startup_step bench at
+ss_cold, run L).
 Every bench feeds it through 10 ohm with no decoupling capacitor, and every
 row above is measured that way. Supply ripple moves the mean output current.
 The ripple_shift row is the shift for 50 mVpp of square ripple at 10 MHz

@@ -805,9 +805,9 @@ ramp, free and held start, with a rail step during the boost and in the
 mismatch samples. The startup bench now prints these four errors, and own
 rows hold them to those limits. A second bench, startup_step, ramps the
 rail to 1.62 V in 1 us and steps it to 1.98 V in 1 us at 21 us, during
-the boost. Neither kind of hold below meets the hand-over rows, so they
-stand out of reach after the three recorded attempts, with their best
-figures in signoff/pending.
+the boost. Neither kind of hold below meets the hand-over rows. The hold
+that landed afterwards, a copy of the core's law, is the fourth attempt
+and has its own section (Hold from the core's law).
 
 The errors are taken 0.5 us before hold falls and compared with the
 settled values (the mean of the last 2 % of the run). The release step is
@@ -1288,6 +1288,388 @@ to 0.14 us, as before. A run of the same target on commit 7666bc5 (the
 six-unit precharge stack) gave the same picture: one ff_hot sample at
 200.4 us and five ss_cold peaks at 201.8 to 214.1 nA. These misses keep
 the first release from being cut.
+
+Hold from the core's law
+------------------------
+
+The hold current now comes from a small reference of the core's own kind,
+so the held current stays within a few percent of the final current at
+every corner and supply end. The pfet stack that fed the hold before, with
+its gate at vss, gave 0.82 to 1.55 times final because its current rose
+with the rail and fell with temperature (What limits the hand-over, above).
+This is Hand-over attempt 4, and it is the hold that landed.
+
+A weak-inversion pair with K_B/K_A = 4 (W 8 L 8 units at about 55 nA a
+branch) puts eta*V_T*ln 4 across a stack of four triode units of W 0.6
+L 20. The stack's gate sits two diode drops up, fed from the same pfet
+mirror, and their overdrive rises with temperature as mobility falls, as
+vbias does for the core's MR. Low-V_T cascodes with their gate on the
+middle of the diode stack hold the drains of K_B and of the output copies
+near 0.2 V at any rail, so that drain-induced barrier lowering no longer
+follows vdd. Seven copies of K_A sink the hold current from the hm diode,
+about 380 nA, which the hm mirror passes to the four-unit ctrl diode as
+before. A kick pulls b down while a sits about 0.1 V below its working
+level, so the reference leaves its zero-current state within 3 us of the
+rail. Once the hold falls, every node of the reference is tied to a rail.
+
+DC hold current into the four-unit ctrl diode, from a scratch deck of the
+hold reference alone (nA, at 1.62 and 1.98 V). The last column is the held
+current that would have left no error, taken from the pfet stack's current
+and its held errors in run G.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pfet stack
+     - Copy of the core's law
+     - No error
+   * - ss_cold
+     - 413.0, 581.7
+     - 396.4, 399.7
+     - 385.8, 376.4
+   * - tt
+     - 382.2, 511.6
+     - 392.5, 395.4
+     - 383.6, 372.5
+   * - ff_hot
+     - 313.9, 410.3
+     - 370.1, 372.7
+     - 381.3, 373.3
+
+The copy moves about 1 % over the rail, where the final current would ask
+for 2 to 3 % the other way, and it sits about 5 % lower at ff_hot than at
+tt. In the same scratch deck, 24 fixed-seed mismatch samples at tt and
+1.8 V spread the hold current by 6.4 % (one sigma), against 5.8 % for the
+pfet stack.
+
+A held current below final costs more time than one above it, because the
+bias generator then climbs on its slow mode. In scratch runs at ss_cold
+and 1.62 V, a hold 16 % low settled in 205 us, while at 1.98 V one 31 %
+high settled in 181 us. The first version, centred on final at 1.62 V,
+had a mismatch sample at ss_cold and 1.62 V with the hold 16.3 % low that
+settled in 206.6 us (``make startup-mismatch`` on commit b4b163e). The
+triode units are therefore W 0.62 instead of W 0.6, which raises the hold
+by about 4 % (the table above), at the cost of the 4 % of
+step_start_held_error and of the 150 us target in a few cases.
+
+Failures met on the way, in scratch copies of the startup deck or in
+``signoff sim`` of the bench named:
+
+Kick sensed on the wrong node.
+  The first kick fired while the triode stack's gate was low. A 1 us ramp
+  couples that gate up to 1.2 V while the branches are still off, so the
+  kick stopped and the reference stayed near zero current for up to
+  180 us at tt and ss_cold. The kick now senses a, the gate of K_A, which
+  stays low until the branches conduct.
+
+Kick partly on at 1.98 V.
+  With a short kick device and two pull-up units, the kick's inverter sat
+  at 0.46 V at 1.98 V while the reference ran, and the kick's leak into b
+  raised the held current by 30 % there. The kick device is now L 8 and
+  the inverter's pull-up four long units.
+
+Longer mirror pfets.
+  Mirror pfets of L 16 instead of L 8 brought the mismatch spread of the
+  hold current from 6.4 to 4.5 %, but the kick then left the diode stack's
+  gate at 1.87 V for several microseconds, the precharge followed the high
+  hm current to 1.2 V, and the output peaked at 202.8 nA at ff_hot with
+  1.98 V. The pfets stay at L 8, and the hm mirror is W 4 L 4 instead of
+  W 2 L 2, which halves its share of the mismatch.
+
+Nodes left floating once released.
+  The first version left eight inner nodes of the reference between off
+  devices and hm at whatever level the low-V_T cascode's leak set. Run J,
+  ``make release`` on a clean clone of commit 4dac8cb, then fell back to
+  ngspice's transient operating point in the temperature walks at ff_hot
+  (whole reference, where the model bench refused it) and at tt (the
+  drawn bias generator, which hopped to the dead core at one point), and
+  the 1 ms ramp to 1.98 V at ff_hot took 968 s instead of about 200 s. The
+  diode stack's middle also stayed near 0.2 V for milliseconds after the
+  release, so the cascodes leaked about 8 nA and temp_powerup_match read
+  0.41 % at tt. Every inner node now has a pull-down or an always-on
+  pull-up, hm is pulled to the rail, and the settled-state nodesets name
+  the new nodes.
+
+The start-up now has 165 transistors and 4 MIM capacitors, against 131
+and 4 before. The wire loads grow from 8.7 to 11 fF, because the planned
+square now holds about 3,200 um2 of devices.
+
+Supply current by phase, from a scratch copy of the startup deck at tt
+(free start, 1 us ramp, core and bias generator extracted). Each figure is
+the mean over the phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - 1.62 V
+     - 1.98 V
+   * - Arm, first 10 us after the rail reaches its level
+     - 5.1 uA
+     - 8.9 uA
+   * - Boost, to its end
+     - 6.2 uA (to 47 us)
+     - 9.2 uA (to 39 us)
+   * - Relax, to the hand-over
+     - 4.1 uA (to 61 us)
+     - 5.0 uA (to 55 us)
+   * - Settled
+     - 2.16 uA
+     - 2.20 uA
+   * - Peak, for under 1 us at a switching edge
+     - 26.5 uA (at the release)
+     - 56.1 uA (while the kick runs)
+
+Start-up figures with the copy hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From run L (``make release`` on a fresh clone of commit 832c277), worst
+output, free and held starts. The startup, startup_step, disturb and step
+benches do not use the power-up from zero that made run L fail (below),
+so these figures stand for the design as it is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Settle
+     - Held error
+     - vbias error
+     - vb - va error
+     - Release step
+   * - tt, 1 us to 1.62 V
+     - 85.5 us
+     - 2.23 %
+     - 10.2 mV
+     - 2.61 mV
+     - 0.26 %
+   * - tt, 1 us to 1.98 V
+     - 143.8 us
+     - 8.03 %
+     - 34.8 mV
+     - 3.27 mV
+     - 0.69 %
+   * - tt, 1 ms to 1.62 V
+     - 109.9 us
+     - 17.10 %
+     - 55.3 mV
+     - 0.51 mV
+     - 0.81 %
+   * - tt, 1 ms to 1.98 V
+     - 127.9 us
+     - 12.40 %
+     - 52.1 mV
+     - 1.71 mV
+     - 0.81 %
+   * - ss_cold, 1 us to 1.62 V
+     - 80.9 us
+     - 2.98 %
+     - 7.6 mV
+     - 0.84 mV
+     - 0.01 %
+   * - ss_cold, 1 us to 1.98 V
+     - 152.3 us
+     - 8.56 %
+     - 25.6 mV
+     - 1.47 mV
+     - 0.53 %
+   * - ss_cold, 1 ms to 1.62 V
+     - 115.1 us
+     - 13.51 %
+     - 36.4 mV
+     - 2.52 mV
+     - 0.84 %
+   * - ss_cold, 1 ms to 1.98 V
+     - 134.0 us
+     - 8.34 %
+     - 33.1 mV
+     - 0.68 mV
+     - 0.78 %
+   * - ff_hot, 1 us to 1.62 V
+     - 135.9 us
+     - 3.91 %
+     - 3.1 mV
+     - 9.54 mV
+     - 0.90 %
+   * - ff_hot, 1 us to 1.98 V
+     - 126.1 us
+     - 1.54 %
+     - 32.8 mV
+     - 4.17 mV
+     - 0.79 %
+   * - ff_hot, 1 ms to 1.62 V
+     - 88.0 us
+     - 13.42 %
+     - 52.2 mV
+     - 2.49 mV
+     - 0.89 %
+   * - ff_hot, 1 ms to 1.98 V
+     - 89.8 us
+     - 22.32 %
+     - 117.7 mV
+     - 17.53 mV
+     - 0.83 %
+   * - rail step, tt
+     - 153.5 us
+     - 8.08 %
+     - 34.9 mV
+     - 3.25 mV
+     - 0.69 %
+   * - rail step, ss_cold
+     - 162.7 us
+     - 8.59 %
+     - 25.6 mV
+     - 1.46 mV
+     - 0.52 %
+   * - rail step, ff_hot
+     - 104.2 us
+     - 1.45 %
+     - 31.4 mV
+     - 4.06 mV
+     - 0.77 %
+
+Every case settles within 162.7 us (run G: 202.0 us), and the 150 us
+target is met in 12 of the 15 cases. The release step is within 1 % in
+every case, so handover_release_step and step_start_release_step are met
+and have left signoff/pending, with step_start_settle and disturb_recover.
+With the hold set about 4 % high, the held current is 1.5 to 8.6 % high
+with the 1 us ramps and the rail step, so step_start_held_error is missed
+again (it was met at 3.7 % in run K, with the hold centred on final). With
+the 1 ms ramps the hold falls while the rail is near 1.3 V, where the
+reference lacks headroom, so the held current there is 8 to 22 % off the
+final current at the end of the ramp. vbias follows the held current at
+about 4 mV per percent and still moves when the hold falls, so the vbias
+and vb - va rows would need the held current within about 0.25 %. These
+six rows stay out of reach with their best figures in signoff/pending.
+
+The output peaks at 117.4 to 154.8 nA (run G: up to 190.0 nA), and the
+dead time is at most 7.23 us (run G: 9.75 us), because the hold current
+is up within about 3 us of the rail. The startup bench's supply_peak_ua
+reads up to 59.9 uA with the 1 us ramp, against 38.4 uA in run G, from
+the kick's burst of under 1 us.
+
+The disturb bench recovers within 134.7 us at tt, 118.0 us at ss_cold
+and 129.3 us at ff_hot (run G: 157.3, 138.6 and 140.2 us), so
+disturb_recover is met. The step from 1.62 to 1.98 V and back re-arms
+nothing. The offset step of the step bench settles in 65.0, 71.8 and
+59.9 us, as in run G, because the hold plays no part once released.
+
+Power-up from zero, taken back.
+  The faults check of run K (``make release`` on a clean clone of commit
+  b4b163e) could not show the MD2 feed fault caught: in the faulted copy
+  the model bench's trim deck at ss_cold found no operating point at full
+  supply before its power-up and fell back to the transient, so
+  model_drift gave no value there. Commit 832c277 powered the settled-state
+  benches up from zero (``tran ... uic``) to skip that operating point,
+  which mended the faulted copy in a scratch run, but in run L the
+  temperature walk at tt then hopped to the dead core in the whole
+  reference and in the drawn bias generator, and ran past its time-out in
+  the drawn core. The power-up is back as it was, and the fault stands in
+  signoff/pending as not shown caught.
+
+Other rows with the copy hold.
+  Run K (``make release`` on a clean clone of commit b4b163e, hold centred
+  on final) against run G, for the rows that do not come from the start-up
+  benches: iout_typical 100.50 and 100.51 nA, supply_current 2.18 uA in
+  both, line_regulation and temp_drift unchanged to the printed digits,
+  phase_margin 62.4 degrees at ff_hot in both, phase_margin_release at
+  ff_hot 57.0 and 65.4 degrees (the handover bench now holds 97.5 nA
+  instead of 111.1 nA), ripple_shift 0.128, 0.178 and 0.008 % against
+  0.177, 0.189 and 0.169 % (worst margin 1.822 and 1.811 %, 0.6 % of it
+  lost), mismatch_out1 to 3 0.024, 0.024 and 0.025 against 0.026, 0.025
+  and 0.023 (worst margin 0.025 and 0.024, 5 % of it lost, with the
+  mismatch draws moved by the added devices), model_agreement 0.031 %
+  and model_drift 0.98 % in both. No row lost more than a tenth of its
+  margin. The hold's 4 % rise in commit 832c277 changes nothing that these
+  benches see, because the hold reference is off once released.
+
+Start-up with mismatch, copy hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make startup-mismatch`` on commit 832c277 runs 10 fixed-seed samples at
+ss_cold and ff_hot, each at 1.62 and 1.98 V, with the 1 us ramp (free and
+held starts, worst output). Each cell gives the settle time, the dead
+time, the peak and the held current's error at the hand-over.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ss_cold, 1.62 V
+     - ss_cold, 1.98 V
+     - ff_hot, 1.62 V
+     - ff_hot, 1.98 V
+   * - 1
+     - 172.1 us, 7.48 us, 129.3 nA, 8.9 %
+     - 151.5 us, 2.41 us, 156.3 nA, 11.2 %
+     - 158.4 us, 5.26 us, 142.5 nA, 12.8 %
+     - 127.0 us, 1.75 us, 165.3 nA, 8.2 %
+   * - 2
+     - 157.2 us, 7.41 us, 117.5 nA, 10.6 %
+     - 179.5 us, 2.31 us, 140.4 nA, 16.4 %
+     - 135.6 us, 5.52 us, 130.5 nA, 4.0 %
+     - 139.8 us, 1.68 us, 150.1 nA, 6.9 %
+   * - 3
+     - 166.7 us, 7.33 us, 134.5 nA, 17.8 %
+     - 173.5 us, 2.28 us, 159.0 nA, 24.3 %
+     - 130.1 us, 5.35 us, 144.4 nA, 7.1 %
+     - 142.3 us, 1.67 us, 165.5 nA, 13.7 %
+   * - 4
+     - 135.7 us, 7.36 us, 114.1 nA, 3.3 %
+     - 136.2 us, 2.20 us, 137.9 nA, 4.5 %
+     - 143.9 us, 5.29 us, 128.5 nA, 9.0 %
+     - 92.0 us, 1.63 us, 150.1 nA, 3.9 %
+   * - 5
+     - 134.7 us, 7.22 us, 125.0 nA, 6.9 %
+     - 161.3 us, 2.37 us, 150.9 nA, 12.7 %
+     - 131.3 us, 5.29 us, 138.2 nA, 0.7 %
+     - 133.0 us, 1.72 us, 161.7 nA, 5.1 %
+   * - 6
+     - 155.8 us, 7.13 us, 127.6 nA, 11.6 %
+     - 172.8 us, 2.23 us, 153.1 nA, 17.8 %
+     - 133.6 us, 5.29 us, 138.5 nA, 3.9 %
+     - 138.7 us, 1.66 us, 161.0 nA, 8.5 %
+   * - 7
+     - 142.8 us, 7.24 us, 127.2 nA, 9.1 %
+     - 166.3 us, 2.27 us, 152.9 nA, 15.0 %
+     - 129.0 us, 5.31 us, 138.3 nA, 0.7 %
+     - 134.4 us, 1.67 us, 160.5 nA, 6.6 %
+   * - 8
+     - 139.3 us, 7.15 us, 121.9 nA, 8.3 %
+     - 167.0 us, 2.30 us, 146.9 nA, 14.2 %
+     - 140.5 us, 5.18 us, 133.3 nA, 8.6 %
+     - 134.9 us, 1.67 us, 156.6 nA, 5.8 %
+   * - 9
+     - 135.8 us, 7.08 us, 123.3 nA, 8.0 %
+     - 165.3 us, 2.37 us, 148.4 nA, 13.9 %
+     - 138.2 us, 5.29 us, 137.1 nA, 6.8 %
+     - 133.9 us, 1.71 us, 160.0 nA, 5.8 %
+   * - 10
+     - 190.3 us, 7.27 us, 121.8 nA, 12.4 %
+     - 165.1 us, 2.30 us, 146.9 nA, 13.7 %
+     - 174.2 us, 5.19 us, 135.0 nA, 15.3 %
+     - 134.4 us, 1.69 us, 157.1 nA, 10.9 %
+
+Every sample settles within 190.3 us and peaks at most 165.5 nA, and the
+dead time is at most 7.48 us, so the release's bar (200 us and 200 nA in
+every sample) is met. The 150 us target is met in 24 of the 40 samples;
+the slowest are at ss_cold, where the held current's mismatch reaches
+17.8 % at 1.62 V and 24.3 % at 1.98 V. The hold reference's mismatch
+spread is the limit here, and larger mirror pfets, which would reduce it,
+overshoot at the start as described above. On commit b4b163e, with the
+hold centred on final at 1.62 V, one sample at ss_cold and 1.62 V settled
+in 206.6 us with the hold 16.3 % low, which is why the hold now sits about
+4 % high. The hand-over errors in the samples reach 24.3 % of held
+current, 55.6 mV of vbias, 19.0 mV of vb - va and a release step of
+1.29 %.
+
+``make crossings`` and ``make dip`` were started on commit 832c277 but
+stopped before they ended, to leave the machine to the release run, so
+the crossings and dips recorded above (commit 2ced74f) are the latest and
+have not been rerun with the copy hold. The disturb bench's dips to
+1.2 V for 5 us, 0.9 V for 20 us and 1.0 V for 50 us, which CI runs, are
+the dip figures of the copy hold.
 
 Crossings
 ---------

@@ -221,13 +221,14 @@ plan added the two R cases.
        44.5 mV low, and the output settles on the 31 to 41 us mode of the
        bias generator's positive-feedback loop.
      - high
-     - Not met. Three attempts at a hold taken from a copy of the core
-       followed the core's law within 5.2 mV of vb - va but converged on
-       the same 30 us mode, and a faster amplifier cost more phase margin
-       than a tenth of its margin (Design notes, Hand-over and re-arm). The
-       hand-over rows stand out of reach in signoff/pending with their best
-       figures. The vbias precharge now starts the hold near 0.95 V, which
-       brings this case from 196.7 to 188.8 us (run G).
+     - Partly met. The hold current now comes from a small copy of the
+       core's law (Hand-over attempt 4), set about 4 % above final, and
+       the held current is within 8.6 % of final in every case with the
+       1 us ramp. This case settles in 135.9 us instead of 188.8 us, and
+       every start-up within 152.3 us (run L). The release step is met
+       everywhere. The held current and the vbias and vb - va rows stay
+       out of reach in signoff/pending with their best figures, after the
+       four recorded attempts.
      - ``startup`` bench (rows handover_held_error, handover_vbias_error,
        handover_vba_error, handover_release_step and startup_settle) and
        ``step`` bench (stretch row step_recover).
@@ -235,20 +236,22 @@ plan added the two R cases.
      - 10 mismatch samples at ff_hot with 1.62 V: six miss 200 us, and at
        ss_cold with 1.98 V three exceed 200 nA of peak.
      - high
-     - Partly met. ``make startup-mismatch`` samples both supply ends at
-       ss_cold and ff_hot, 40 samples, each recorded in the Design notes.
-       On commit 2ced74f two ff_hot samples at 1.62 V settle in 202.4 us and
-       two ss_cold samples at 1.98 V peak at 201.9 and 206.1 nA.
+     - Met for the release's bar. ``make startup-mismatch`` samples both
+       supply ends at ss_cold and ff_hot, 40 samples, each recorded in the
+       Design notes. On commit 832c277 every sample settles within
+       190.3 us and peaks at most 165.5 nA, with the dead time at most
+       7.48 us. The 150 us target is met in 24 of the 40.
      - ``make startup-mismatch``, outside CI.
    * - DR21
      - ss_cold, 1.62 V, dip to 1.0 V for 50 us. The core stays half alive,
        the start-up does not re-arm and recovery takes 190.7 us.
      - medium
-     - The start-up re-arms when the rail falls within about 0.4 V of vbias
-       after a release, through a latch that a slow first ramp cannot trip.
-       Every dip of the dip bench at ss_cold and ff_hot recovers within
-       142.8 us. At tt (1.8 V) the re-armed start-up takes 157.3 us in run G,
-       so row disturb_recover stays in signoff/pending.
+     - Met. The start-up re-arms when the rail falls within about 0.4 V of
+       vbias after a release, through a latch that a slow first ramp cannot
+       trip. Every dip of the dip bench at ss_cold and ff_hot recovered
+       within 142.6 us on commit 2ced74f (not rerun with the copy hold),
+       and the disturb bench's dips recover within 134.7 us at every
+       corner (run L).
      - ``make dip`` (24 cases, outside CI) and the ``disturb`` bench with
        its dip to 1.0 V for 50 us (rows disturb_recover and
        disturb_rearm_step).
@@ -256,9 +259,9 @@ plan added the two R cases.
      - ss_cold, a rail step from 1.62 to 1.98 V during the boost. The hold
        follows the rail and settling takes 201.8 us.
      - medium
-     - Open. The hold reference still follows the rail, and the case
-       settles in 202.0 us at ss_cold in run G, so row step_start_settle stays
-       in signoff/pending.
+     - Met. The hold current moves about 1 % over the rail, and the case
+       settles in 162.7 us at ss_cold with the held current 8.6 % high
+       (run L).
      - ``startup_step`` bench (rows step_start_settle, step_start_dead,
        step_start_peak and the four step_start hand-over rows).
    * - DR23
@@ -340,5 +343,6 @@ A review of the next-release plan found DR15 to DR18, and a review of the
 timeline start-up as built found DR19 to DR25. DR23 to DR25 are faults of
 the benches and the CI time, fixed as the table says. DR19 to DR22 were
 worked as the table says, with the misses named there. DR15 to DR18 wait
-for the parts that they concern and are marked open. The re-arm and the
-raised precharge have not had a review by anyone outside the design.
+for the parts that they concern and are marked open. The re-arm, the
+raised precharge and the hold reference that copies the core's law have
+not had a review by anyone outside the design.

@@ -2,7 +2,7 @@
 
 azuref is a 100 nA resistorless current reference for SKY130, made to bias the chopper instrumentation amplifier of a wearable biopotential chip and its neighbours. It runs from 1.62 to 1.98 V and 0 to 70 C on a rail that it shares with switching microcontroller logic, and it sources three equal currents into nfet tail-mirror inputs.
 
-The core is a beta multiplier whose resistor is a triode nfet_01v8 stack, MR. Two diode-connected subthreshold nfets, MA and MB with K_B/K_A = 4, put eta*V_T*ln 4 (about 45 mV) across MR. A resistorless bias generator drives the gate of MR: a strong-inversion stack of MR's own unit device (MD2) followed by three subthreshold differential pairs. Its output tracks V_TH of MR plus an overdrive that rises slower than T, so the rising overdrive cancels the falling product of mobility and V_T. A five-transistor amplifier forces equal drain voltages on MA and MB. The start-up arms on a dead core and runs as a timeline: it pulls pg toward a target near nominal current, lifts vbias with a follower and holds ctrl on a diode, stops the boost on a timer paced by the core current, lets the bias generator relax for a second timer and then leaves ctrl to the amplifier, which runs from power-up. If a brown-out later brings the rail within about 0.4 V of vbias, the start-up re-arms and runs again. A cascoded pfet mirror with a 3-bit trim gives the outputs.
+The core is a beta multiplier whose resistor is a triode nfet_01v8 stack, MR. Two diode-connected subthreshold nfets, MA and MB with K_B/K_A = 4, put eta*V_T*ln 4 (about 45 mV) across MR. A resistorless bias generator drives the gate of MR: a strong-inversion stack of MR's own unit device (MD2) followed by three subthreshold differential pairs. Its output tracks V_TH of MR plus an overdrive that rises slower than T, so the rising overdrive cancels the falling product of mobility and V_T. A five-transistor amplifier forces equal drain voltages on MA and MB. The start-up arms on a dead core and runs as a timeline: it pulls pg toward a target near nominal current, lifts vbias with a follower and holds ctrl on a diode fed from a small copy of the core's own law, stops the boost on a timer paced by the core current, lets the bias generator relax for a second timer and then leaves ctrl to the amplifier, which runs from power-up. If a brown-out later brings the rail within about 0.4 V of vbias, the start-up re-arms and runs again. A cascoded pfet mirror with a 3-bit trim gives the outputs.
 
 ```
                                             trim[2:0]
@@ -25,7 +25,7 @@ doc/datasheet.rst is the user guide: pins, operating conditions, every figure at
 
 ## Results
 
-The figures below come from run G, the sign-off run of signoff/azuref.toml that `.ci/run` made through `make test` on a fresh clone of commit 2ced74f with an empty HOME on 2026-12-25. The core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics with estimated wire loads. signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V, ss_cold is ss, 0 C, 1.62 V with high R and C, and ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows cover the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with ctrl held low until the rail reaches 1.62 V. The step-start rows come from a 1 us ramp to 1.62 V and a step to 1.98 V in 1 us at 21 us, at every corner.
+The start-up, step-start and disturb rows below come from run L, `make release` on a fresh clone of commit 832c277 on 2026-12-25, whose startup, startup_step and disturb benches are those of the present design. The other rows come from run G, the sign-off run of signoff/azuref.toml that `.ci/run` made through `make test` on a fresh clone of commit 2ced74f with an empty HOME on 2026-12-25, because the hold reference that changed since is off in the settled state and run L's settled-state benches used a power-up that was taken back (Design notes, Hold from the core's law). The core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics with estimated wire loads. signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V, ss_cold is ss, 0 C, 1.62 V with high R and C, and ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows cover the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with ctrl held low until the rail reaches 1.62 V. The step-start rows come from a 1 us ramp to 1.62 V and a step to 1.98 V in 1 us at 21 us, at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -37,22 +37,22 @@ The figures below come from run G, the sign-off run of signoff/azuref.toml that 
 | supply_current | at most 2.5 uA | 2.18 uA |  |  | core and bias generator extracted | met |
 | ripple_shift | at most 2 % | 0.128 % | 0.178 % | 0.008 % | core and bias generator extracted | met |
 | supply_sensitivity (stretch) | at most 10 %/V | 87.1 %/V | 98.9 %/V | 76.0 %/V | core and bias generator extracted | missed, gates nothing |
-| startup_settle | at most 200 us | 96.0 to 175.1 us | 135.9 to 191.8 us | 116.6 to 188.8 us | core and bias generator extracted | met |
+| startup_settle | at most 200 us | 85.5 to 143.8 us | 80.9 to 152.3 us | 88.0 to 135.9 us | core and bias generator extracted | met |
 | startup_alive | at least 50 nA | 100.46 to 100.52 nA | 99.47 to 99.48 nA | 102.43 to 102.50 nA | core and bias generator extracted | met |
-| startup_dead (own row) | at most 10 us | 0.00 to 7.25 us | 0.00 to 9.75 us | 0.00 to 6.79 us | core and bias generator extracted | met |
-| startup_peak (own row) | at most 200 nA | 120.3 to 179.4 nA | 120.2 to 189.7 nA | 112.2 to 154.5 nA | core and bias generator extracted | met |
-| handover_held_error (own row) | at most 4 % | 0.27 to 41.5 % | 7.1 to 54.8 % | 9.8 to 58.0 % | core and bias generator extracted | out of reach, in signoff/pending |
-| handover_vbias_error (own row) | at most 1 mV | 3.8 to 126.1 mV | 13.9 to 96.7 mV | 34.5 to 222.7 mV | core and bias generator extracted | out of reach, in signoff/pending |
-| handover_vba_error (own row) | at most 0.6 mV | 2.5 to 7.9 mV | 2.7 to 11.8 mV | 2.2 to 7.1 mV | core and bias generator extracted | out of reach, in signoff/pending |
-| handover_release_step (own row) | at most 1 % | 0.28 to 1.39 % | 0.10 to 2.01 % | 0.54 to 0.82 % | core and bias generator extracted | out of reach, in signoff/pending |
-| step_start_settle (own row) | at most 200 us | 184.5 us | 202.0 us | 148.0 us | core and bias generator extracted | missed at ss_cold, in signoff/pending |
-| step_start_dead, step_start_peak (own rows) | at most 10 us, 200 nA | 7.25 us, 179.5 nA | 9.74 us, 190.0 nA | 6.79 us, 154.3 nA | core and bias generator extracted | met |
-| step_start hand-over rows (own rows) | 4 %, 1 mV, 0.6 mV, 1 % | 37.3 %, 82.7 mV, 7.7 mV, 1.40 % | 54.8 %, 96.9 mV, 11.8 mV, 2.01 % | 9.9 %, 41.6 mV, 4.1 mV, 0.82 % | core and bias generator extracted | out of reach, in signoff/pending |
+| startup_dead (own row) | at most 10 us | 0.00 to 5.72 us | 0.00 to 7.23 us | 0.00 to 5.22 us | core and bias generator extracted | met |
+| startup_peak (own row) | at most 200 nA | 125.6 to 149.7 nA | 117.4 to 141.7 nA | 131.2 to 152.0 nA | core and bias generator extracted | met |
+| handover_held_error (own row) | at most 4 % | 2.23 to 17.1 % | 2.98 to 13.5 % | 1.54 to 22.3 % | core and bias generator extracted | out of reach, in signoff/pending |
+| handover_vbias_error (own row) | at most 1 mV | 10.2 to 55.3 mV | 7.6 to 36.4 mV | 3.1 to 117.7 mV | core and bias generator extracted | out of reach, in signoff/pending |
+| handover_vba_error (own row) | at most 0.6 mV | 0.51 to 3.27 mV | 0.68 to 2.52 mV | 2.49 to 17.5 mV | core and bias generator extracted | out of reach, in signoff/pending |
+| handover_release_step (own row) | at most 1 % | 0.26 to 0.81 % | 0.01 to 0.84 % | 0.79 to 0.90 % | core and bias generator extracted | met |
+| step_start_settle (own row) | at most 200 us | 153.5 us | 162.7 us | 104.2 us | core and bias generator extracted | met |
+| step_start_dead, step_start_peak (own rows) | at most 10 us, 200 nA | 5.72 us, 151.8 nA | 7.23 us, 141.6 nA | 5.22 us, 154.8 nA | core and bias generator extracted | met |
+| step_start hand-over rows (own rows) | 4 %, 1 mV, 0.6 mV, 1 % | 8.08 %, 34.9 mV, 3.25 mV, 0.69 % | 8.59 %, 25.6 mV, 1.46 mV, 0.52 % | 1.45 %, 31.4 mV, 4.06 mV, 0.77 % | core and bias generator extracted | release step met, the other three out of reach, in signoff/pending |
 | phase_margin | at least 45 deg | 77.5 deg | 84.8 deg | 62.4 deg | core and bias generator extracted | met |
 | phase_margin_release (own row) | at least 45 deg | 69.1 deg, 118.9 nA | 83.6 deg, 105.0 nA | 57.0 deg, 111.1 nA | core and bias generator extracted | met |
 | phase_margin_low (own row) | at least 45 deg | 83.8 deg | 87.4 deg | 75.4 deg | core and bias generator extracted | met |
 | step_recover (own row, stretch) | no limit | 65.0 us | 71.8 us | 59.9 us | core and bias generator extracted | measured |
-| disturb_recover (own row) | at most 150 us | 33.6 to 157.3 us | 0.0 to 138.6 us | 38.4 to 140.2 us | core and bias generator extracted | missed at tt after the re-armed dips, in signoff/pending |
+| disturb_recover (own row) | at most 150 us | 33.4 to 134.7 us | 0.0 to 118.0 us | 38.4 to 129.3 us | core and bias generator extracted | met |
 | disturb_rearm_step (own row) | 0 | 0 | 0 | 0 | core and bias generator extracted | met |
 | operating current of the temp, trim, psr, loop, handover and noise benches (own rows) | 90 to 115 nA | 100.50 to 100.51 nA | 99.48 to 99.49 nA | 102.44 to 102.46 nA | core and bias generator extracted | met |
 | their operating point against the power-up (own rows) | at most 0.1 % | 0.0015 to 0.0023 % | 0.0016 to 0.0025 % | 0.0007 to 0.0012 % | core and bias generator extracted | met |
@@ -70,9 +70,9 @@ The figures below come from run G, the sign-off run of signoff/azuref.toml that 
 | temp_drift_extracted, bias generator run | at most 3 % | 0.95 % | 1.00 % | 0.90 % | bias generator extracted, other blocks schematic | met, SIGNOFF PASS |
 | DRC and LVS, core and bias generator | zero errors, match | pass | | | layout | met |
 
-No release has been cut. `signoff run signoff/azuref.toml` ends in SIGNOFF OPEN, and `signoff run --release` fails, because signoff/pending holds rows that the sign-off reads: disturb_recover misses 150 us at tt (157.3 us, where the dips to 0.9 and 1.0 V re-arm the start-up at 1.8 V), step_start_settle misses 200 us at ss_cold (202.0 us), and the eight hand-over rows stand out of reach after the three recorded attempts (Hand-over attempt 1 to 3). The mismatch samples of `make startup-mismatch` also miss the release's bar in a few cases (Design notes, Hand-over and re-arm). The start-up settles within the specification's 200 us in every sign-off case, and within the 150 us target in 8 of the 12.
+No release has been cut. `signoff run signoff/azuref.toml` ends in SIGNOFF OPEN, and `signoff run --release` fails, because signoff/pending holds a row that the sign-off reads and that is not out of reach: the planted MD2 feed fault is not shown caught, since its faulted copy's model bench falls back to the transient operating point in the trim deck at ss_cold (run K, `make release` on commit b4b163e). The six hand-over rows that are still missed stand out of reach after the four recorded attempts (Hand-over attempt 1 to 4), which may stand at a release. The 40 mismatch samples of `make startup-mismatch` on 832c277 all settle within 190.3 us and peak at most 165.5 nA, which is the release's bar for the start-up. The start-up settles within 152.3 us in every sign-off case and within the 150 us target in 12 of the 15, step-start included.
 
-Faults: the swapped amplifier inputs fail iout_typical (202.0 nA), and MD2 fed from five pg units instead of twenty fails model_drift (4.47 to 4.87 %), each in the faults check of run G; the dropped MR unit fails LVS in the core configuration. `make crossings`, `make startup-mismatch` and `make dip` were rerun on 2ced74f and are recorded in the Design notes, misses included.
+Faults: the swapped amplifier inputs fail iout_typical (202.0 nA in run G), and the dropped MR unit fails LVS in the core configuration. MD2 fed from five pg units instead of twenty failed model_drift (4.47 to 4.87 %) in run G, but is not shown caught with the present start-up (above). `make startup-mismatch` was rerun on 832c277 and is recorded in the Design notes. `make crossings` and `make dip` were last run on 2ced74f, before the present hold, and are recorded there.
 
 ## Pins
 
@@ -90,7 +90,7 @@ Faults: the swapped amplifier inputs fail iout_typical (202.0 nA), and MD2 fed f
 | azuref_core | spice/azuref_core.spice | layout/azuref_core.tcl | pg diode set by ctrl, branches A and B at 200 nA each, MA, MB, MR |
 | azuref_biasgen | spice/azuref_biasgen.spice | layout/azuref_biasgen.tcl | MD1 tail reference, 15-unit MD2 stack at 400 nA, three subthreshold pairs, vbias filter cap |
 | azuref_amp | spice/azuref_amp.spice | | five-transistor amplifier with pfet inputs on va and vb, output ctrl, 6.4 pF cap_mim_m3_1, running from power-up |
-| azuref_startup | spice/azuref_startup.spice | | alive sense (copy of branch A over MR-like devices), pg pull-down toward a boost target, vbias follower, held ctrl level, boost and relax timers, hold and boost outputs, re-arm on a collapsed bias with its pgood latch |
+| azuref_startup | spice/azuref_startup.spice | | alive sense (copy of branch A over MR-like devices), pg pull-down toward a boost target, vbias follower, held ctrl level from a small copy of the core's law (a weak-inversion pair over a triode stack) with its kick, boost and relax timers, hold and boost outputs, re-arm on a collapsed bias with its pgood latch |
 | azuref_mirror | spice/azuref_mirror.spice | | cascoded pfet outputs with binary trim legs, trim inverters |
 | azuref | spice/azuref.spice | | top level, wiring only, includes the five blocks |
 
@@ -113,6 +113,7 @@ You need the chip machine image: ngspice 45, OpenVAF, Magic 8.3, the SKY130 PDK 
 | `make sim` | draws the layouts if they are missing, then runs the op bench at tt and prints the three output currents and the supply current |
 | `make layout` | draws the core and the bias generator into build/layout |
 | `make test` | runs pytest, draws the layouts, then `signoff run` on every configuration in signoff/ side by side (the drawn blocks on two cores each, at a lower priority), then prints each log and signoff/pending |
+| `make release` | draws the layouts, then `signoff run --release` on every configuration in the same way |
 | `make temp CORNER=ff_hot` | runs one bench at one corner (op, trim, temp, line, ripple, psr, startup, startup_step, disturb, step, loop, handover, noise) |
 | `make startup-mismatch` | runs the startup bench with 10 mismatch samples at ss_cold and ff_hot, 1 us ramp, both supply ends, outside CI |
 | `make dip` | runs the dip bench at ss_cold and ff_hot for dips to 0.6, 0.9, 1.0 and 1.3 V of 2, 20 and 50 us, outside CI |
@@ -128,4 +129,4 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 
 Two parts of the specification are not built yet: the start-up trim search and the second 10 nA range, which it places in later releases. The trim search brings the first logic, and with it the logic items of the sign-off (a self-checking testbench, an Icarus reset test that fails on any unknown output, the kit's stock OpenROAD flow and a planted logic fault). Each of these parts stands as its own row in signoff/pending, under a key with no colon, until it lands.
 
-`.ci/run` on a fresh clone of 2ced74f with an empty HOME (run G) passed on 2026-12-25 on an 8-core machine in 15 min 40 s. The spec check of signoff/azuref.toml took 714 s and its faults check 183 s, and the two drawn-block configurations ran beside it and ended with it. The longest runs are the start-up runs with the 1 ms ramp at ff_hot (527 s to 1.98 V and 358 s to 1.62 V) and the model bench (205 to 278 s). Run F of the previous start-up took 11 min 7 s, with 319 s for the longest start-up run.
+`.ci/run` on a fresh clone of 2ced74f with an empty HOME (run G) passed on 2026-12-25 on an 8-core machine in 15 min 40 s, with the previous start-up; its longest runs were the start-up runs with the 1 ms ramp at ff_hot (527 s to 1.98 V) and the model bench (205 to 278 s). Run L took 40 min 10 s because other simulations shared the machine, and is not a measure of CI time.
