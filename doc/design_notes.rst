@@ -1292,6 +1292,20 @@ the first release from being cut.
 Hold from the core's law
 ------------------------
 
+Note that the hold is back at W 0.6 (centred on final at 1.62 V), the
+version of commit b4b163e and run K. The W 0.62 version of commit 832c277
+described below, with the hold about 4 % high, sent the temperature walk at
+tt to the dead core in the whole reference and in the drawn bias generator
+in both run L and run M (``.ci/run`` on a clean clone of commit fc56edc),
+with the same figures, so it was taken back. The start-up figures and the
+mismatch samples below that name run L or commit 832c277 are of the W 0.62
+version. For the design as it stands, run K gives startup_settle 74.6 to
+141.1 us, step_start_settle at most 146.0 us, disturb_recover at most
+126.8 us, the release step at most 0.82 %, step_start_held_error at most
+3.74 % (met), peak at most 150.6 nA and dead time at most 7.27 us, and
+``make startup-mismatch`` on b4b163e has one sample of 40 at 206.6 us
+(ss_cold, 1.62 V, hold 16.3 % low), which misses the release's bar.
+
 The hold current now comes from a small reference of the core's own kind,
 so the held current stays within a few percent of the final current at
 every corner and supply end. The pfet stack that fed the hold before, with

@@ -117,10 +117,10 @@ xnb1 bc a r vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.5
 xnb2 bc a r vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnb3 bc a r vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnbc b hd bc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode holds K_B's drain near 0.2 V at any rail; low V_T fits under hd at ss_cold
-xr0 r hgt r1 vss sky130_fd_pr__nfet_01v8 w=0.62 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ four triode units near 0.8 Mohm; W 0.62 puts the hold about 4 % above final, because a low hold settles slower
-xr1 r1 hgt r2 vss sky130_fd_pr__nfet_01v8 w=0.62 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xr2 r2 hgt r3 vss sky130_fd_pr__nfet_01v8 w=0.62 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xr3 r3 hgt vss vss sky130_fd_pr__nfet_01v8 w=0.62 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xr0 r hgt r1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ four triode units near 0.8 Mohm, hold near final at 1.62 V
+xr1 r1 hgt r2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xr2 r2 hgt r3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xr3 r3 hgt vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xd0 hgt hgt hd vss sky130_fd_pr__nfet_01v8 w=0.8 l=12 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ two drops; longer ones tilt the hot corner up but leave xph no headroom at ss_cold, 1.62 V
 xd1 hd hd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=12 ad=0.23 as=0.23 pd=2.18 ps=2.18
 

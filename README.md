@@ -25,7 +25,7 @@ doc/datasheet.rst is the user guide: pins, operating conditions, every figure at
 
 ## Results
 
-The start-up, step-start and disturb rows below come from run L, `make release` on a fresh clone of commit 832c277 on 2026-12-25, whose startup, startup_step and disturb benches are those of the present design. The other rows come from run G, the sign-off run of signoff/azuref.toml that `.ci/run` made through `make test` on a fresh clone of commit 2ced74f with an empty HOME on 2026-12-25, because the hold reference that changed since is off in the settled state and run L's settled-state benches used a power-up that was taken back (Design notes, Hold from the core's law). The core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics with estimated wire loads. signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V, ss_cold is ss, 0 C, 1.62 V with high R and C, and ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows cover the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with ctrl held low until the rail reaches 1.62 V. The step-start rows come from a 1 us ramp to 1.62 V and a step to 1.98 V in 1 us at 21 us, at every corner.
+The hold was taken back from the W 0.62 triode units of commit 832c277 to the W 0.6 of commit b4b163e, because the former sent the temperature walk at tt to the dead core (Design notes, Hold from the core's law). For the present design, run K (`make release` on a fresh clone of b4b163e) gives startup_settle 74.6 to 141.1 us, step_start_settle at most 146.0 us, disturb_recover at most 126.8 us and step_start_held_error at most 3.74 %, and one of the 40 mismatch samples settles in 206.6 us, which misses the release's bar. The start-up, step-start and disturb rows below come from run L, `make release` on a fresh clone of commit 832c277 on 2026-12-25, whose startup, startup_step and disturb benches are those of the present design. The other rows come from run G, the sign-off run of signoff/azuref.toml that `.ci/run` made through `make test` on a fresh clone of commit 2ced74f with an empty HOME on 2026-12-25, because the hold reference that changed since is off in the settled state and run L's settled-state benches used a power-up that was taken back (Design notes, Hold from the core's law). The core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics with estimated wire loads. signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V, ss_cold is ss, 0 C, 1.62 V with high R and C, and ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows cover the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with ctrl held low until the rail reaches 1.62 V. The step-start rows come from a 1 us ramp to 1.62 V and a step to 1.98 V in 1 us at 21 us, at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
