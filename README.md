@@ -47,7 +47,7 @@ The hold was taken back from the W 0.62 triode units of commit 832c277 to the W 
 | handover_release_step (own row) | at most 1 % | 0.26 to 0.81 % | 0.01 to 0.84 % | 0.79 to 0.90 % | core and bias generator extracted | met |
 | step_start_settle (own row) | at most 200 us | 153.5 us | 162.7 us | 104.2 us | core and bias generator extracted | met |
 | step_start_dead, step_start_peak (own rows) | at most 10 us, 200 nA | 5.72 us, 151.8 nA | 7.23 us, 141.6 nA | 5.22 us, 154.8 nA | core and bias generator extracted | met |
-| step_start hand-over rows (own rows) | 4 %, 1 mV, 0.6 mV, 1 % | 8.08 %, 34.9 mV, 3.25 mV, 0.69 % | 8.59 %, 25.6 mV, 1.46 mV, 0.52 % | 1.45 %, 31.4 mV, 4.06 mV, 0.77 % | core and bias generator extracted | release step met, the other three out of reach, in signoff/pending |
+| step_start hand-over rows (own rows) | 4 %, 1 mV, 0.6 mV, 1 % | 8.08 %, 34.9 mV, 3.25 mV, 0.69 % | 8.59 %, 25.6 mV, 1.46 mV, 0.52 % | 1.45 %, 31.4 mV, 4.06 mV, 0.77 % | core and bias generator extracted | run L (W 0.62); in run K (present design) the held error is met at 3.74 % and the release step too, vbias and vb - va out of reach, in signoff/pending |
 | phase_margin | at least 45 deg | 77.5 deg | 84.8 deg | 62.4 deg | core and bias generator extracted | met |
 | phase_margin_release (own row) | at least 45 deg | 69.1 deg, 118.9 nA | 83.6 deg, 105.0 nA | 57.0 deg, 111.1 nA | core and bias generator extracted | met |
 | phase_margin_low (own row) | at least 45 deg | 83.8 deg | 87.4 deg | 75.4 deg | core and bias generator extracted | met |
@@ -70,7 +70,7 @@ The hold was taken back from the W 0.62 triode units of commit 832c277 to the W 
 | temp_drift_extracted, bias generator run | at most 3 % | 0.95 % | 1.00 % | 0.90 % | bias generator extracted, other blocks schematic | met, SIGNOFF PASS |
 | DRC and LVS, core and bias generator | zero errors, match | pass | | | layout | met |
 
-No release has been cut. `signoff run signoff/azuref.toml` ends in SIGNOFF OPEN, and `signoff run --release` fails, because signoff/pending holds a row that the sign-off reads and that is not out of reach: the planted MD2 feed fault is not shown caught, since its faulted copy's model bench falls back to the transient operating point in the trim deck at ss_cold (run K, `make release` on commit b4b163e). The six hand-over rows that are still missed stand out of reach after the four recorded attempts (Hand-over attempt 1 to 4), which may stand at a release. The 40 mismatch samples of `make startup-mismatch` on 832c277 all settle within 190.3 us and peak at most 165.5 nA, which is the release's bar for the start-up. The start-up settles within 152.3 us in every sign-off case and within the 150 us target in 12 of the 15, step-start included.
+No release has been cut. `signoff run signoff/azuref.toml` ends in SIGNOFF OPEN, and `signoff run --release` fails, because signoff/pending holds a row that the sign-off reads and that is not out of reach: the planted MD2 feed fault is not shown caught, since its faulted copy's model bench falls back to the transient operating point in the trim deck at ss_cold (run K, `make release` on commit b4b163e). The five hand-over rows that are still missed stand out of reach after the four recorded attempts (Hand-over attempt 1 to 4), which may stand at a release. The release's bar for the start-up is also missed: of the 40 mismatch samples of `make startup-mismatch` on b4b163e (the present design), one settles in 206.6 us against 200 us. The W 0.62 version of 832c277 met that bar (all 40 within 190.3 us, peak at most 165.5 nA) but was taken back. In run K the start-up settles within 141.1 us in every sign-off case and within 146.0 us with the rail step.
 
 Faults: the swapped amplifier inputs fail iout_typical (202.0 nA in run G), and the dropped MR unit fails LVS in the core configuration. MD2 fed from five pg units instead of twenty failed model_drift (4.47 to 4.87 %) in run G, but is not shown caught with the present start-up (above). `make startup-mismatch` was rerun on 832c277 and is recorded in the Design notes. `make crossings` and `make dip` were last run on 2ced74f, before the present hold, and are recorded there.
 
