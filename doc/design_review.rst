@@ -222,10 +222,10 @@ plan added the two R cases.
        bias generator's positive-feedback loop.
      - high
      - Partly met. The hold current now comes from a small copy of the
-       core's law (Hand-over attempt 4), set about 4 % above final, and
-       the held current is within 8.6 % of final in every case with the
-       1 us ramp. This case settles in 135.9 us instead of 188.8 us, and
-       every start-up within 152.3 us (run L). The release step is met
+       core's law (Hand-over attempt 4), centred on final at 1.62 V, and
+       the held current is within 3.8 % of final in every case with the
+       1 us ramp but this one (7.4 %). This case settles in 141.1 us
+       instead of 188.8 us, and every start-up within 141.1 us (run K). The release step is met
        everywhere. The held current and the vbias and vb - va rows stay
        out of reach in signoff/pending with their best figures, after the
        four recorded attempts.
@@ -236,11 +236,13 @@ plan added the two R cases.
      - 10 mismatch samples at ff_hot with 1.62 V: six miss 200 us, and at
        ss_cold with 1.98 V three exceed 200 nA of peak.
      - high
-     - Met for the release's bar. ``make startup-mismatch`` samples both
-       supply ends at ss_cold and ff_hot, 40 samples, each recorded in the
-       Design notes. On commit 832c277 every sample settles within
-       190.3 us and peaks at most 165.5 nA, with the dead time at most
-       7.48 us. The 150 us target is met in 24 of the 40.
+     - Not met. ``make startup-mismatch`` samples both supply ends at
+       ss_cold and ff_hot, 40 samples. On commit b4b163e (the present
+       design) one sample at ss_cold and 1.62 V settles in 206.6 us with
+       the hold 16.3 % low. With the hold about 4 % high (commit 832c277,
+       recorded in the Design notes) every sample settled within 190.3 us
+       and peaked at most 165.5 nA, but that version sent the temperature
+       walk at tt to the dead core and was taken back.
      - ``make startup-mismatch``, outside CI.
    * - DR21
      - ss_cold, 1.62 V, dip to 1.0 V for 50 us. The core stays half alive,
@@ -250,8 +252,8 @@ plan added the two R cases.
        vbias after a release, through a latch that a slow first ramp cannot
        trip. Every dip of the dip bench at ss_cold and ff_hot recovered
        within 142.6 us on commit 2ced74f (not rerun with the copy hold),
-       and the disturb bench's dips recover within 134.7 us at every
-       corner (run L).
+       and the disturb bench's dips recover within 126.8 us at every
+       corner (run K).
      - ``make dip`` (24 cases, outside CI) and the ``disturb`` bench with
        its dip to 1.0 V for 50 us (rows disturb_recover and
        disturb_rearm_step).
@@ -260,8 +262,8 @@ plan added the two R cases.
        follows the rail and settling takes 201.8 us.
      - medium
      - Met. The hold current moves about 1 % over the rail, and the case
-       settles in 162.7 us at ss_cold with the held current 8.6 % high
-       (run L).
+       settles in 146.0 us at ss_cold with the held current 3.7 % high
+       (run K).
      - ``startup_step`` bench (rows step_start_settle, step_start_dead,
        step_start_peak and the four step_start hand-over rows).
    * - DR23
