@@ -10,6 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LAYOUTS := build/layout/azuref_core.gds build/layout/azuref_biasgen.gds
 
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
+GRID := tt_grid,ss_grid,ff_grid
 
 .PHONY: sim test pytest signoff release layout crossings startup-mismatch dip overdrive model model-sweep plots $(BENCHES)
 
@@ -62,10 +63,13 @@ $(BENCHES): layout
 overdrive:
 	signoff sim signoff/azuref.toml overdrive --corner $(CORNER) --schematic
 
-# op, loop and start-up once at the crossings of the ranges, outside CI
+# op, loop and start-up once at the crossings of the ranges, then the
+# start-up at each process corner over both ends of supply and temperature,
+# outside CI
 crossings: layout
 	signoff sim crossings/azuref_crossings.toml op loop handover --corner $(CROSSINGS) --out build/crossings/steady
 	signoff sim crossings/azuref_crossings.toml startup --corner $(CROSSINGS) --at ramp=1u,1m --out build/crossings/startup
+	signoff sim crossings/azuref_crossings.toml startup --corner $(GRID) --at temp=0,70 --at vdd=1.62,1.98 --at ramp=1u,1m --out build/crossings/grid
 
 # start-up with 10 mismatch samples at the skewed corners, outside CI
 startup-mismatch: layout

@@ -34,5 +34,5 @@
 + v(xdut.xstart.pgs)=0 v(xdut.xstart.a)=0 v(xdut.xstart.b)={vdd}
 + v(xdut.xstart.hgt)=0 v(xdut.xstart.kk)=0 v(xdut.xstart.hd)=0 v(xdut.xstart.bc)=0
 + v(xdut.xstart.hnc)=0 v(xdut.xstart.r)=0 v(xdut.xstart.r1)=0 v(xdut.xstart.r2)=0
-+ v(xdut.xstart.r3)=0 v(xdut.xstart.kp1)={vdd} v(xdut.xstart.kp2)={vdd}
-+ v(xdut.xstart.kp3)={vdd}
++ v(xdut.xstart.ds1)=0 v(xdut.xstart.ds2)=0 v(xdut.xstart.ds3)=0 v(xdut.xstart.ds4)=0
++ v(xdut.xstart.kp1)={vdd} v(xdut.xstart.kp2)={vdd} v(xdut.xstart.kp3)={vdd}

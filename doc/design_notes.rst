@@ -1292,26 +1292,20 @@ the first release from being cut.
 Hold from the core's law
 ------------------------
 
-Note that the hold is back at W 0.6 (centred on final at 1.62 V), the
-version of commit b4b163e and run K. The W 0.62 version of commit 832c277
-described below, with the hold about 4 % high, sent the temperature walk at
-tt to the dead core in the whole reference and in the drawn bias generator
-in both run L and run M (``.ci/run`` on a clean clone of commit fc56edc),
-with the same figures, so it was taken back. The start-up figures and the
-mismatch samples below that name run L or commit 832c277 are of the W 0.62
-version. For the design as it stands, run K gives startup_settle 74.6 to
-141.1 us, step_start_settle at most 146.0 us, disturb_recover at most
-126.8 us, the release step at most 0.82 %, step_start_held_error at most
-3.74 % (met), peak at most 150.6 nA and dead time at most 7.27 us, and
-``make startup-mismatch`` on b4b163e has one sample of 40 at 206.6 us
-(ss_cold, 1.62 V, hold 16.3 % low), which misses the release's bar.
+This section records the first hold reference of the core's kind, with
+the triode stack gated two diode drops up (commit b4b163e, run K). It fell
+behind the core's final current at the hot end and was replaced by the
+reference in Hold that tracks temperature, below. Every figure in this
+section is of that first version, or of its W 0.62 variant (commit
+832c277, run L), which sent the temperature walk at tt to the dead core in
+run L and run M and was taken back.
 
-The hold current now comes from a small reference of the core's own kind,
-so the held current stays within a few percent of the final current at
+The hold current came from a small reference of the core's own kind,
+so that the held current stayed within a few percent of the final current at
 every corner and supply end. The pfet stack that fed the hold before, with
 its gate at vss, gave 0.82 to 1.55 times final because its current rose
 with the rail and fell with temperature (What limits the hand-over, above).
-This is Hand-over attempt 4, and it is the hold that landed.
+This is Hand-over attempt 4.
 
 A weak-inversion pair with K_B/K_A = 4 (W 8 L 8 units at about 55 nA a
 branch) puts eta*V_T*ln 4 across a stack of four triode units of W 0.6
@@ -1684,6 +1678,144 @@ the crossings and dips recorded above (commit 2ced74f) are the latest and
 have not been rerun with the copy hold. The disturb bench's dips to
 1.2 V for 5 us, 0.9 V for 20 us and 1.0 V for 50 us, which CI runs, are
 the dip figures of the copy hold.
+
+Hold that tracks temperature
+----------------------------
+
+The first hold reference of the core's kind (Hold from the core's law,
+above) let the start-up settle in 206.3 us at ss and 70 C with the 1 us
+ramp to 1.62 V, past the specification's 200 us. The same case read
+171.0 us at 1.98 V, and 185.6 and 198.9 us with the 1 ms ramps
+(``signoff sim`` of the startup bench on commit b0d2c82 at ss_cold with
+temp set to 70). The sign-off corners pair ss with 0 C only, and the
+crossings had no case of ss or tt at 70 C, so no run had seen it.
+
+Cause.
+  The held current fell by about 0.2 to 0.25 % per degree against the
+  core's final current. The stack's gate sat two diode drops up, so its
+  overdrive carried one V_TH more than the stack's own, and the fall of
+  that V_TH with temperature outweighed the rise of the diodes' small
+  overdrive. At ss and 70 C the start-up held the core 16.9 % low, vbias
+  was 30 mV under its final level when hold fell, and the output climbed
+  on the bias generator's slow mode.
+
+Fix.
+  The stack's gate now sits one strong-inversion diode up, as MD2 drives
+  MR in the core, so V_TH leaves the stack's overdrive and what is left
+  rises with temperature as mobility falls. The diode is regular V_T and
+  the stack low V_T, because a stack of the diode's own device rose with
+  temperature. The branches run at about 220 nA, twice the former current,
+  so that the reference settles within about 20 us of the rail, and the
+  cascodes take their gate from a separate diode fed from b. The own row
+  startup_settle_slow_hot (ss transistors, the passives of ss_cold, 70 C,
+  both supply ends and both ramps) holds the case to 200 us.
+
+DC hold current against the current that the four-unit ctrl diode carries
+at the settled ctrl level, in %, from a scratch deck of the hold reference
+alone beside a temperature walk of the settled reference (core and bias
+generator extracted). R and C follow the process: high at ss, low at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, rail
+     - Former, 0 C
+     - Former, 70 C
+     - Present, 0 C
+     - Present, 70 C
+   * - tt, 1.62 V
+     - +5.8
+     - -11.9
+     - -2.9
+     - -4.6
+   * - tt, 1.98 V
+     - +10.5
+     - -8.6
+     - +1.4
+     - -1.1
+   * - ss, 1.62 V
+     - -1.3
+     - -17.4
+     - -1.5
+     - -3.1
+   * - ss, 1.98 V
+     - +3.1
+     - -14.3
+     - +2.9
+     - +0.4
+   * - ff, 1.62 V
+     - +12.4
+     - -6.9
+     - -4.1
+     - -5.7
+   * - ff, 1.98 V
+     - +17.4
+     - -3.5
+     - +0.1
+     - -2.3
+
+The held current still rises about 4 % from 1.62 to 1.98 V against the
+final current, because the ctrl nfets' drains follow pg and the hold
+diode's does not. It is set 1.5 % under final at ss_cold and 1.62 V, so
+that with the rail's 4 % it stays within the 4 % of step_start_held_error
+at 1.98 V. The wider stack tilts it about 3 % higher at ss than at ff,
+which keeps it a little under final at ff_hot with 1.98 V, where vbias
+at the hand-over is furthest off. In the
+same scratch deck, 30 fixed-seed mismatch samples at tt and 1.8 V spread
+the hold current by 4.2 % (one sigma), against 6.2 % over 24 samples for
+the former reference. The reference alone settles within 2 % in 18 to
+22 us after a 1 us ramp (18 to 24 us before), and at ss_cold it stays
+within 1 % of its 1.62 V level down to a 1.42 V rail, where the former
+fell 7 %. It draws 1.69 to 1.81 uA at tt over the rail
+while the start-up runs, against 1.00 to 1.12 uA, and nothing once
+released.
+
+Failures met on the way, in the scratch decks above or in ``signoff sim``
+of the bench named on the working copy:
+
+Stack of the diode's own device.
+  With the regular W 0.6 device in both the stack and the diode, V_TH
+  cancels, but the hold rose 13 % from 0 to 70 C, and ss sat 11 % under
+  tt.
+
+Narrow low-V_T stack.
+  A W 0.6 low-V_T stack was flat over temperature but spread 10 % each
+  way over process, from the narrow-width terms of the ss and ff models.
+  W 1.5 removes the spread, and W 2 tilts ss about 3 % above ff.
+
+Cascode bias from the diode.
+  The inner nodes of the five-unit diode sit near 0.2 V, and a cascode
+  gated from one of them cut K_B off. The cascodes take their gate from a
+  diode of their own.
+
+Slow reference at 55 nA a branch.
+  With W 8 L 8 pair units, four W 1.5 stack units and 55 nA branches, the
+  kick left the stack's gate 0.5 V high and the reference took 30 to
+  100 us to settle, because about 1.5 pF on the gate and 4.8 pF on a
+  discharge at that current. The start-up then peaked at 203.8 nA and
+  released with a 1.39 % step at ff_hot with 1.98 V (startup bench, 1 us
+  ramp). Doubling the branch current, halving the stack and using W 4
+  L 4 pair units brought the settling back near 20 us. Single pfet units
+  wider than 5 um doubled the hold's rise over the rail, so each mirror
+  side is two W 4 L 16 units.
+
+Centred at tt without tilt.
+  With a W 1.5 stack centred 1.5 % under final at tt and no tilt over
+  process, every start-up row that was run held, but step_start_vbias_error read
+  32.7 mV at ff_hot against the 26.5 mV in signoff/pending, more than a
+  tenth worse, so that version was left out as a failed attempt.
+
+Earlier release.
+  A held current closer to final charges the relax timer faster. With the
+  1 ms ramp to 1.98 V at ff_hot the release came 2 us earlier, while
+  vb - va still fell after the boost, and handover_vba_error read 26.6 mV
+  against 16.3 mV. The relax capacitor grew from 15 to 18 um a side
+  (0.45 to 0.65 pF). 16 and 17 um gave 22.4 and 18.6 mV, and 18 um gives
+  15.2 mV, with less vbias error at the hand-over in every case at 1.98 V.
+
+The start-up now has 191 transistors and 4 MIM capacitors, against 165
+and 4, and about 3,400 um2 of devices. The wire loads grow from 11 to
+11.4 fF.
 
 Crossings
 ---------

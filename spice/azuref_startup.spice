@@ -93,7 +93,7 @@ xb3n boost boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 xt2c t2s pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pg unit
 xt2s t2 boost t2s vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xt2r t2 boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xct2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.4 pF, about 10 us for vbias and v0 to relax to the held current
+xct2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF lets vbias and v0 relax to the held current; 0.45 pF released the 1 ms ramp at ff_hot while vb - va still fell
 xh1p h1 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xh1n h1 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xh2p h2 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -106,23 +106,49 @@ xhin holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 * hold current reference
 * A small copy of the core's law, eta*V_T*ln 4 across a triode stack,
 * sets the hold current, so that it stays within a few percent of the
-* core's final current at any corner and rail. The stack's gate sits two
-* diode drops up, whose overdrive rises with temperature as mobility falls.
-xpa a b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 55 nA a branch, L 8 keeps the ratio flat over the rail
-xpb b b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xph hgt b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds the gate diodes
-xna a a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ K_A, weak inversion at 55 nA, 64 um2 for matching
-xnb0 bc a r vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ K_B = 4 units, eta*V_T*ln 4 across the stack as in the core
-xnb1 bc a r vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnb2 bc a r vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnb3 bc a r vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnbc b hd bc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode holds K_B's drain near 0.2 V at any rail; low V_T fits under hd at ss_cold
-xr0 r hgt r1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ four triode units near 0.8 Mohm, hold near final at 1.62 V
-xr1 r1 hgt r2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xr2 r2 hgt r3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xr3 r3 hgt vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xd0 hgt hgt hd vss sky130_fd_pr__nfet_01v8 w=0.8 l=12 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ two drops; longer ones tilt the hot corner up but leave xph no headroom at ss_cold, 1.62 V
-xd1 hd hd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=12 ad=0.23 as=0.23 pd=2.18 ps=2.18
+* core's final current at any corner, rail and temperature. As in the
+* core, the stack's gate sits one strong-inversion diode up, so its
+* overdrive rises with temperature as mobility falls. The stack is low
+* V_T and the diode regular V_T, because a stack of the diode's own device
+* rose with temperature and one gated two diode drops up fell with it.
+xpa0 a b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two W 4 L 16 units a side at about 220 nA, 128 um2 for matching; single units wider than 5 um doubled the rise over the rail
+xpa1 a b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb0 b b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb1 b b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xph0 hgt b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds the stack's gate diode
+xph1 hgt b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc0 hd b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds the cascode bias
+xpc1 hd b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna0 a a vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K_A, four units keep weak inversion at 220 nA
+xna1 a a vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna2 a a vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna3 a a vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb0 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K_B = 4 K_A, eta*V_T*ln 4 across the stack as in the core
+xnb1 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb2 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb3 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb4 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb5 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb6 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb7 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb8 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb9 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb10 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb11 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb12 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb13 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb14 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb15 bc a r vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnbc b hd bc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode holds K_B's drain near 0.2 V at any rail
+xr0 r hgt r1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three triode units; W 2 tilts the hold 3 % up at ss against ff, narrower units tilted it down
+xr1 r1 hgt r2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr2 r2 hgt vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd0 hgt hgt ds1 vss sky130_fd_pr__nfet_01v8 w=0.63 l=12.5 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ one diode of L 62.5 in five units, overdrive near 0.3 V; W 0.63 sets the hold 1.5 % under final at ss_cold
+xd1 ds1 hgt ds2 vss sky130_fd_pr__nfet_01v8 w=0.63 l=12.5 ad=0.18 as=0.18 pd=1.84 ps=1.84
+xd2 ds2 hgt ds3 vss sky130_fd_pr__nfet_01v8 w=0.63 l=12.5 ad=0.18 as=0.18 pd=1.84 ps=1.84
+xd3 ds3 hgt ds4 vss sky130_fd_pr__nfet_01v8 w=0.63 l=12.5 ad=0.18 as=0.18 pd=1.84 ps=1.84
+xd4 ds4 hgt vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=12.5 ad=0.18 as=0.18 pd=1.84 ps=1.84
+xcb hd hd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=12 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ cascode bias one drop up, which keeps the hold within 1 % down to 1.4 V at ss_cold
 
 * hold reference kick
 * The reference also rests at zero current. While a sits about 0.1 V
@@ -131,7 +157,7 @@ xkip kk holdb kp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4
 xkip1 kp1 vss kp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ always on, so kp1 to kp3 sit at the rail once released
 xkip2 kp2 vss kp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkip3 kp3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkin kk a vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 times K_A's W/L, trips below a's working level
+xkin kk a vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 times a K_A unit's W/L, trips below a's working level
 xk b kk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so kk near its trip point adds no current at 1.98 V
 xkoff kk holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -139,24 +165,27 @@ xkoff kk holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 xbo b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xao a holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xho hgt holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xro r holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ r, bc, hnc and the stack's inner nodes would float between off devices, and the temperature walk then needs the transient fallback
-xhdo hd holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the diodes alone leave hd near 0.2 V for milliseconds, and the low-V_T cascodes then leak
+xro r holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ r, bc, hnc and the inner nodes of the stack and the diode would float between off devices, and the temperature walk then needs the transient fallback
+xhdo hd holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the diode alone leaves hd near 0.2 V for milliseconds, and the low-V_T cascodes then leak
 xr1o r1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr2o r2 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr3o r3 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xds1o ds1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xds2o ds2 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xds3o ds3 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xds4o ds4 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbco bc holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhnco hnc holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhmo hm hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ else hm rests wherever the cascode's leak sets it, and the temperature walk at ff_hot falls back to the transient
 
 * hold current out
 xhnc hm hd hnc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, as for K_B
-xhn0 hnc a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ seven K_A copies, about 380 nA, twice the core's pg current
-xhn1 hnc a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhn2 hnc a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhn3 hnc a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhn4 hnc a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhn5 hnc a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhn6 hnc a vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhn0 hnc a vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ seven K_A units, 1.75 branch currents, about 380 nA, twice the core's pg current
+xhn1 hnc a vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhn2 hnc a vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhn3 hnc a vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhn4 hnc a vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhn5 hnc a vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhn6 hnc a vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhmd hm hm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4 L 4 halves the mirror's share of the hold mismatch
 xhm hsrc hm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhc hg hm vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ about 115 nA for the pull-down pair's tail
@@ -237,30 +266,30 @@ xhsoff hsrc holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=
 * estimated wire loads
 * Every port and every net that spans the block is loaded with half the
 * perimeter of the planned square of minimum-width metal1. The square holds
-* the four MIM caps (1.0 pF, 1,024 um2) and about 3,200 um2 of devices
-* (65 um a side, 130 um of wire). Metal1 over substrate is 0.0848 fF/um at
-* 0.14 um width, from the nominal values in the kit's Magic extraction
-* rules (25.78 aF/um2 area plus 40.57 aF/um fringe on each edge). Remove
-* these once the block is drawn, because its extracted netlist then carries
-* the real wiring.
-cwire_pg pg vss 11f
-cwire_ctrl ctrl vss 11f
-cwire_vbias vbias vss 11f
-cwire_va va vss 11f
-cwire_hold hold vss 11f
-cwire_casdown casdown vss 11f
-cwire_sense sense vss 11f
-cwire_armed armed vss 11f
-cwire_boostb boostb vss 11f
-cwire_holdb holdb vss 11f
-cwire_hg hg vss 11f
-cwire_hm hm vss 11f
-cwire_hsrc hsrc vss 11f
-cwire_uvs uvs vss 11f
-cwire_uvd uvd vss 11f
-cwire_pgoodb pgoodb vss 11f
-cwire_a a vss 11f
-cwire_b b vss 11f
-cwire_hgt hgt vss 11f
-cwire_hd hd vss 11f
+* the four MIM caps (1,123 um2) and about 3,400 um2 of devices (67 um a
+* side, 135 um of wire). Metal1 over substrate is 0.0848 fF/um at 0.14 um
+* width, from the nominal values in the kit's Magic extraction rules
+* (25.78 aF/um2 area plus 40.57 aF/um fringe on each edge). Remove these
+* once the block is drawn, because its extracted netlist then carries the
+* real wiring.
+cwire_pg pg vss 11.4f
+cwire_ctrl ctrl vss 11.4f
+cwire_vbias vbias vss 11.4f
+cwire_va va vss 11.4f
+cwire_hold hold vss 11.4f
+cwire_casdown casdown vss 11.4f
+cwire_sense sense vss 11.4f
+cwire_armed armed vss 11.4f
+cwire_boostb boostb vss 11.4f
+cwire_holdb holdb vss 11.4f
+cwire_hg hg vss 11.4f
+cwire_hm hm vss 11.4f
+cwire_hsrc hsrc vss 11.4f
+cwire_uvs uvs vss 11.4f
+cwire_uvd uvd vss 11.4f
+cwire_pgoodb pgoodb vss 11.4f
+cwire_a a vss 11.4f
+cwire_b b vss 11.4f
+cwire_hgt hgt vss 11.4f
+cwire_hd hd vss 11.4f
 .ends azuref_startup
