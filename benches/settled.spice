@@ -10,12 +10,13 @@
 .param set_vbias=1.04 set_nt=0.49 set_v0=0.92 set_v1=0.96 set_v2=1.0
 .param set_cascode={vdd-1.15} set_hm={vdd}
 
-* Newton from these levels needs more than the default 100 iterations at the
-* far end of a temperature sweep, and gmin stepping then takes ten times as
-* long to reach the same state. abstol 1 fA as in the start-up bench, because
-* with the default 1 pA the power-up at ff_hot spends 17 Newton iterations a
-* time point while the rail is low, and takes 94 s instead of 57 s.
-.options itl1=1000 itl2=1000 abstol=1e-15
+* Newton from these levels needs up to a few thousand iterations at single
+* points of the temperature walk. With 1,000 it gave up there, gmin and
+* source stepping failed too, and ngspice's transient fallback left a dead
+* core. abstol 1 fA as in the start-up bench, because with the default 1 pA
+* the power-up at ff_hot spends 17 Newton iterations a time point while the
+* rail is low, and takes 94 s instead of 57 s.
+.options itl1=5000 itl2=5000 abstol=1e-15
 
 * core, bias generator and cascode gate
 .nodeset v(xdut.pg)={set_pg} v(xdut.ctrl)={set_ctrl} v(xdut.va)={set_va} v(xdut.vb)={set_vb}
@@ -36,3 +37,12 @@
 + v(xdut.xstart.hnc)=0 v(xdut.xstart.r)=0 v(xdut.xstart.r1)=0 v(xdut.xstart.r2)=0
 + v(xdut.xstart.ds1)=0 v(xdut.xstart.ds2)=0 v(xdut.xstart.ds3)=0 v(xdut.xstart.ds4)=0
 + v(xdut.xstart.kp1)={vdd} v(xdut.xstart.kp2)={vdd} v(xdut.xstart.kp3)={vdd}
+
+* start-up nodes that only leakage sets once released
+* Newton from zero on these nodes failed at single points of the
+* temperature walk, and ngspice's transient fallback then left a false state.
+.nodeset v(xdut.xstart.bs)={vdd-0.75} v(xdut.xstart.x)={vdd-0.5} v(xdut.xstart.hq)=0.07
++ v(xdut.xstart.vp)={vdd} v(xdut.xstart.t2s)={vdd} v(xdut.xstart.bt)=0 v(xdut.xstart.cds)=0
++ v(xdut.xstart.hg1)=0 v(xdut.xstart.vg)=0 v(xdut.xstart.vr)=0 v(xdut.xstart.vr1)=0
++ v(xdut.xstart.vr2)=0 v(xdut.xstart.rs0)=0 v(xdut.xstart.rs1)=0 v(xdut.xstart.rs2)=0
++ v(xdut.xstart.rs3)=0 v(xdut.xstart.uvs)={set_vbias-0.5}

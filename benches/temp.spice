@@ -31,28 +31,72 @@ op
 .include benches/powerup_check.spice
 
 .control
-* Walk 0 to 70 C by 5 C, down from the corner to 0 C and then up to 70 C.
-* Each point is solved from nodesets of the point before it, which the reset
-* after each point moves there. DC sweeps from the settled state hopped
-* between the working state, the dead core and states near 110 and 180 nA
-* in the circuit with MD2 fed from five pg units, so the sweep is not left
-* to ngspice's own continuation.
+* Walk outwards from the corner, down to 0 C and then from the corner's
+* own state up to 70 C, so that each 5 C point is solved once, from
+* nodesets of its neighbour. DC sweeps from the settled state hopped between
+* the working state, the dead core and states near 110 and 180 nA in the
+* circuit with MD2 fed from five pg units, and a point solved a second time
+* on the way back fell to a false state, so the walk is not left to
+* ngspice's own continuation and never returns to a point.
+
+* keep the corner's own state for the upward leg
+let level = v(xdut.pg)
+set corner_pg = $&level
+let level = v(xdut.ctrl)
+set corner_ctrl = $&level
+let level = v(xdut.va)
+set corner_va = $&level
+let level = v(xdut.vb)
+set corner_vb = $&level
+let level = v(xdut.vbias)
+set corner_vbias = $&level
+let level = v(xdut.xbias.nt)
+set corner_nt = $&level
+let level = v(xdut.xbias.v0)
+set corner_v0 = $&level
+let level = v(xdut.xbias.v1)
+set corner_v1 = $&level
+let level = v(xdut.xbias.v2)
+set corner_v2 = $&level
+let level = v(xdut.xmirror.cascode_gate)
+set corner_cascode = $&level
+let level = v(xdut.xstart.hm)
+set corner_hm = $&level
+
 setplot const
 let corner = @rsup[temp]
-let top = floor(corner/5 + 1e-6)
+let first = floor(corner/5 + 1e-6)
 let sum1 = vector(15)
 let sum2 = vector(15)
 let sum3 = vector(15)
 let sumdd = vector(15)
-let step = 0
 let point = 0
 let celsius = 0
-while const.step < const.top + 15
-  if const.step <= const.top
-    let const.point = const.top - const.step
+
+let step = 0
+while const.step < 15
+  if const.step <= const.first
+    let const.point = const.first - const.step
   else
-    let const.point = const.step - const.top
+    let const.point = const.step
   end
+
+  * start the upward leg from the corner's state
+  if const.step = const.first + 1
+    alterparam set_pg = $corner_pg
+    alterparam set_ctrl = $corner_ctrl
+    alterparam set_va = $corner_va
+    alterparam set_vb = $corner_vb
+    alterparam set_vbias = $corner_vbias
+    alterparam set_nt = $corner_nt
+    alterparam set_v0 = $corner_v0
+    alterparam set_v1 = $corner_v1
+    alterparam set_v2 = $corner_v2
+    alterparam set_cascode = $corner_cascode
+    alterparam set_hm = $corner_hm
+    reset
+  end
+
   let const.celsius = 5*const.point
   set temp = $&const.celsius
   op

@@ -1817,6 +1817,20 @@ The start-up now has 191 transistors and 4 MIM capacitors, against 165
 and 4, and about 3,400 um2 of devices. The wire loads grow from 11 to
 11.4 fF.
 
+Temperature walk at single points.
+  In run Q1 (``.ci/run`` on a clean clone of commit b5796a6) the temp
+  bench at tt fell to a dead core at 60 C in the drawn core's
+  configuration and at 40 C in the drawn bias generator's (temp_walk_step
+  148,721 and 1,092,190 %), while the whole reference walked cleanly.
+  Newton from the nodesets gave up after its 1,000 iterations at that one
+  point, gmin and source stepping failed, and ngspice's transient fallback
+  left the dead core. The hold reference is off there, so the change only
+  moved Newton's path, as the W 0.62 hold did before. The walk now solves
+  each point once, outwards from the corner, the start-up's nodes that
+  only leakage sets once released have nodesets, and Newton may take 5,000
+  iterations. With those, the three configurations walk at every corner
+  with no transient fallback (``signoff sim`` of the temp bench on each).
+
 Crossings
 ---------
 

@@ -319,6 +319,12 @@ plan added the two R cases.
        configurations run beside the whole reference. Figures before and
        after are in the Design notes, Operating points and CI time.
      - ``.ci/run`` on a clean clone, its time in the README.
+   * - DR31
+     - ss, 70 C, 1.62 V, 1 us ramp: start-up settled in 206.3 us, the hold
+       16.9 % low.
+     - low
+     - Hold stack gated one strong-inversion diode up, low-V_T stack.
+     - Row startup_settle_slow_hot, ``make crossings``.
 
 Review of the built design
 --------------------------
