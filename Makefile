@@ -71,9 +71,10 @@ crossings: layout
 	signoff sim crossings/azuref_crossings.toml startup --corner $(CROSSINGS) --at ramp=1u,1m --out build/crossings/startup
 	signoff sim crossings/azuref_crossings.toml startup --corner $(GRID) --at temp=0,70 --at vdd=1.62,1.98 --at ramp=1u,1m --out build/crossings/grid
 
-# start-up with 10 mismatch samples at the skewed corners, outside CI
+# start-up with 10 mismatch samples at ss and ff, both ends of the
+# temperature range and both supply ends, outside CI
 startup-mismatch: layout
-	signoff sim signoff/azuref.toml startup --corner ss_cold,ff_hot --samples 10 --at vdd=1.62,1.98 --at ramp=1u --out build/startup_mismatch
+	signoff sim signoff/azuref.toml startup --corner ss_cold,ff_hot --samples 10 --at temp=0,70 --at vdd=1.62,1.98 --at ramp=1u --out build/startup_mismatch
 
 # supply dips of every depth and width at the skewed corners, outside CI
 dip: layout

@@ -65,12 +65,9 @@ Supply ripple                  50 mVpp square at 10 MHz on the pin is characteri
 Electrical characteristics
 --------------------------
 
-The start-up, step-start and disturb rows come from run L, ``make
-release`` on a fresh clone of commit 832c277 on 2026-12-25, and every
-other figure from run G, the sign-off run of signoff/azuref.toml that
-``.ci/run`` made on a fresh clone of commit 2ced74f with an empty HOME on
-the same day. The start-up's hold reference changed between them and is
-off in the settled state. In the column "From", "extracted" means
+Every figure comes from run Q2, the sign-off run of signoff/azuref.toml
+that ``.ci/run`` made on a fresh clone of commit 86ca89b with an empty
+HOME on 2026-12-26. In the column "From", "extracted" means
 that the core and the bias generator are their extracted layouts
 (capacitance only) while the amplifier, the start-up and the mirror are
 their schematics with estimated wire loads, and "model" means the Verilog-A
@@ -90,20 +87,21 @@ temp_drift                at most 3 %      0.95 %         1.00 %    0.90 %     e
 temp_drift_typical (1)    at most 1 %      0.95 %                              extracted
 line_regulation           at most 1 %      0.059 %        0.016 %   0.076 %    extracted
 supply_current            at most 2.5 uA   2.18 uA                             extracted
-ripple_shift              at most 2 %      0.13 %         0.18 %    0.01 %     extracted
-supply_sensitivity (1)    at most 10 %/V   87.1 %/V       98.9 %/V  76.0 %/V   extracted
-startup_settle (2)        at most 200 us   143.8 us       152.3 us  135.9 us   extracted
+ripple_shift              at most 2 %      0.16 %         0.16 %    0.14 %     extracted
+supply_sensitivity (1)    at most 10 %/V   86.3 %/V       97.9 %/V  75.3 %/V   extracted
+startup_settle (2)        at most 200 us   114.0 us       117.9 us  132.1 us   extracted
+startup_settle_slow_hot   at most 200 us   see (8)        124.8 us             extracted
 startup_alive             at least 50 nA   100.46 nA      99.47 nA  102.43 nA  extracted
-startup_dead (3)          at most 10 us    5.72 us        7.23 us   5.22 us    extracted
-startup_peak (3)          at most 200 nA   149.7 nA       141.7 nA  152.0 nA   extracted
-step_start_settle (7)     at most 200 us   153.5 us       162.7 us  104.2 us   extracted
+startup_dead (3)          at most 10 us    3.55 us        4.50 us   2.80 us    extracted
+startup_peak (3)          at most 200 nA   143.9 nA       136.1 nA  150.4 nA   extracted
+step_start_settle (7)     at most 200 us   111.1 us       128.0 us  97.0 us    extracted
 phase_margin              at least 45 deg  77.5 deg       84.8 deg  62.4 deg   extracted
-phase_margin_release (4)  at least 45 deg  69.1 deg       83.6 deg  57.0 deg   extracted
+phase_margin_release (4)  at least 45 deg  78.7 deg       85.4 deg  64.7 deg   extracted
 phase_margin_low (4)      at least 45 deg  83.8 deg       87.4 deg  75.4 deg   extracted
 step_recover (1) (3)      none             65.0 us        71.8 us   59.9 us    extracted
-disturb_recover (5)       at most 150 us   134.7 us       118.0 us  129.3 us   extracted
+disturb_recover (5)       at most 150 us   93.1 us        87.0 us   120.7 us   extracted
 disturb_rearm_step (3)    0                0              0         0          extracted
-mismatch_out1 to 3 (6)    at most 0.05     0.024, 0.024,                       extracted
+mismatch_out1 to 3 (6)    at most 0.05     0.024, 0.025,                       extracted
                                            0.025                               
 trim_monotonic            1                1              1         1          extracted
 trim_range (1)            none             28.3 %         28.3 %    27.9 %     extracted
@@ -120,8 +118,7 @@ its limit.
 
 (2) The worst of the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with
 ctrl held low until the rail reaches 1.62 V. The 150 us target of the
-start-up design is met in 11 of the twelve cases (Design notes, Hold from
-the core's law).
+start-up design is met in all twelve cases.
 
 (3) A row of the project's own configuration, not of the specification.
 startup_dead is the longest spell after the rail reaches 1.62 V with every
@@ -137,7 +134,7 @@ lowest current after the hand-over. The bench solves the free loop from
 nodesets of the held state.
 
 (5) Own row. The dips to 0.9 V for 20 us and 1.0 V for 50 us re-arm the
-start-up and recover within 134.7 us. The other events (dip to 1.2 V for
+start-up and recover within 120.7 us. The other events (dip to 1.2 V for
 5 us, a move to 1.62 V, a step to 1.98 V and back) recover without a
 re-arm.
 
@@ -146,29 +143,32 @@ re-arm.
 (7) Own row: a 1 us ramp to 1.62 V and a step to 1.98 V in 1 us at 21 us,
 while the start-up boosts. The state at the hand-over is printed with the
 start-up runs (held current, vbias and vb - va against their settled
-values, and the step over the release). The release step meets its own
-row, and the other three stand out of reach (Design notes, Hold from the
-core's law).
+values, and the step over the release). The held current and the release
+step meet their own rows, and vbias and vb - va stand out of reach (Design
+notes, Hand-over and re-arm).
 
-DRC and LVS of the core and the bias generator pass in run G. There, the
-swapped amplifier inputs fail iout_typical (202.0 nA), MD2 fed from five
-pg units instead of twenty fails model_drift (4.47 to 4.87 %), and an MR
-unit dropped from the core layout fails LVS. With the present start-up the
-MD2 feed fault is not shown caught, because its faulted copy's model bench
-falls back to the transient operating point at ss_cold (run K, Design
-notes, Hold from the core's law).
+(8) Own row: the start-up runs of (2) with ss transistors and the passives
+of ss_cold at 70 C, where the held current must still track the core's
+final current. The worst case is the 1 us ramp to 1.62 V.
+
+DRC and LVS of the core and the bias generator pass in run Q2. There, the
+swapped amplifier inputs fail iout_typical (30.6 nA) and an MR unit
+dropped from the core layout fails LVS. MD2 fed from five pg units instead
+of twenty is not shown caught, because its faulted copy's model bench falls
+back to ngspice's transient operating point at tt, so model_drift gives no
+value there.
 
 Every bench that solves an operating point starts it from the end of a
 0.6 ms power-up in the same deck, and own rows hold its output current to
 90 to 115 nA and its difference from the power-up to 0.1 % at every corner.
-In run G the currents lie within 0.02 % of the op bench and the
-differences at or below 0.0025 %. The ripple_shift row is the mean over 20
+In run Q2 the currents lie within 0.01 % of the op bench and the
+differences at or below 0.001 %. The ripple_shift row is the mean over 20
 to 60 us after the ripple starts.
 
 Typical curves
 --------------
 
-The plots below are drawn by doc/plots.py (``make plots``) from what run G
+The plots below are drawn by doc/plots.py (``make plots``) from what run Q2
 wrote under build/signoff/azuref/spec, and each one names that run. They
 show iout1, because the three outputs agree to the printed digits at the
 nominal sample. The layout pictures are drawn by doc/layout_png.py from the
@@ -189,10 +189,9 @@ GDS files that ``make layout`` writes.
 
    Start-up at tt with the 1 us ramp to 1.62 and 1.98 V, from the startup
    bench. The dashed traces are its second copy, whose ctrl is held low
-   until the rail reaches 1.62 V. The start-up holds the core at about
-   the final current at 1.62 V and 1.37 times it at 1.98 V, where its hold
-   reference follows the rail, and the amplifier takes over 48 to 64 us
-   after the rail is up.
+   until the rail reaches 1.62 V. The start-up holds the core 3.5 % under
+   its final current at 1.62 V and 1.1 % over it at 1.98 V, and the
+   amplifier takes over at 68 and 63 us.
 
 .. figure:: plots/startup_1m.png
 
@@ -218,11 +217,11 @@ GDS files that ``make layout`` writes.
 
 .. figure:: azuref_core_layout.png
 
-   azuref_core, 14,439 um2 (its bounding box in run G).
+   azuref_core, 14,439 um2 (its bounding box in run Q2).
 
 .. figure:: azuref_biasgen_layout.png
 
-   azuref_biasgen, 22,427 um2 (its bounding box in run G).
+   azuref_biasgen, 22,427 um2 (its bounding box in run Q2).
 
 Output current noise
 --------------------
@@ -231,7 +230,7 @@ azuref is not clocked, so ngspice's .noise gives its output noise directly.
 The noise bench (benches/noise.spice) runs .noise on the whole reference at
 its working operating point, which the deck checks, and reads the current
 into the tail load of iout1 through a noiseless current-controlled source.
-The figures below are from run G:
+The figures below are from run Q2:
 
 =======================================  ============  ============  ============
 Figure                                   tt            ss_cold       ff_hot
@@ -288,7 +287,7 @@ fit does not use. The fitted card
 of each corner is written by every sign-off run to
 build/signoff/azuref/spec/model/CORNER/azuref_fit.model.
 
-The cards below are from run G. Every sign-off run writes the present
+The cards below are from run Q2. Every sign-off run writes the present
 cards, and these fits give the model_agreement and model_drift figures in
 the table above:
 
@@ -308,9 +307,9 @@ gain3       0.9595      0.9602      0.9561      code 3
 gain5       1.0404      1.0408      1.0390      code 5
 gain6       1.0806      1.0810      1.0787      code 6
 gain7       1.1210      1.1217      1.1178      code 7
-kripple     -2.08       -2.89       -0.14       mean shift per ripple power (ppm/mV^2)
+kripple     -2.62       -2.60       -2.28       mean shift per ripple power (ppm/mV^2)
 iddq        1.879       1.834       1.926       own supply current at tnom, vnom (uA)
-iddq_tc     43.0        82.8        0.4         its temperature term (ppm/K)
+iddq_tc     43.2        83.0        0.8         its temperature term (ppm/K)
 iddq_line   6.09        6.64        5.40        its line sensitivity (%/V)
 ==========  ==========  ==========  ==========  ==========================================
 
@@ -391,25 +390,26 @@ Power-up and decoupling
 
 The reference starts on its own from a supply ramp of 1 us to 1 ms. Every
 output passes 10 nA within 10 us of vdd reaching 1.62 V, stays below 200 nA,
-and settles within 1 % in 200 us at every corner (rows startup_dead,
-startup_peak and startup_settle). Allow 200 us before you rely on the
-outputs. The start-up arms on the ramp, pulls the core toward nominal
-current while it charges the bias generator, and then hands over to the
-amplifier in two timed steps. During the first 50 to 75 us it draws 4.1 to
-9.2 uA from vdd at tt, with spikes of up to 56 uA for less than 1 us when
-the hold reference starts and at the release (a scratch copy of the
-startup bench at tt, Design notes, Hold from the core's law), and the
-reference then settles to about 2.2 uA in all, outputs included
-(supply_current, run G). If a brown-out brings the
-rail within about 0.4 V of the bias generator's output, the start-up
-re-arms and runs again as on power-up. At ss_cold and ff_hot every dip of
-2 to 50 us to 0.6 to 1.3 V recovers within 143 us of the rail's return
-(``make dip`` on commit 2ced74f, with the previous hold), and the disturb
-bench's dips to 0.9 and 1.0 V recover within 134.7 us at every corner
-(run L). A step of the rail between 1.62 and 1.98 V re-arms nothing
-(disturb_rearm_step, run L). A rail that steps from 1.62 to 1.98 V while
-the start-up runs takes up to 162.7 us to settle (startup_step bench at
-ss_cold, run L).
+and settles within 1 % in 200 us at every corner and at 0 and 70 C (rows
+startup_dead, startup_peak, startup_settle and startup_settle_slow_hot).
+Allow 200 us before you rely on the outputs. The start-up arms on the
+ramp, pulls the core toward nominal current while it charges the bias
+generator, holds the core within a few percent of its final current from a
+small copy of the core's own law, and then hands over to the amplifier in
+two timed steps, 63 to 68 us after a 1 us ramp at tt. Until the hand-over
+it draws 6.1 to 10.4 uA from vdd at tt, with a spike of up to 96 uA for
+about 0.3 us when the hold reference starts, and the reference then
+settles to about 2.2 uA in all, outputs included (startup bench and
+supply_current, run Q2). If a brown-out brings the rail within about 0.4 V
+of the bias generator's output, the start-up re-arms and runs again as on
+power-up. The disturb bench's dips to 0.9 and 1.0 V recover within
+120.7 us at every corner, and a step of the rail between 1.62 and 1.98 V
+re-arms nothing (disturb_recover and disturb_rearm_step, run Q2). At
+ss_cold and ff_hot every dip of 2 to 50 us to 0.6 to 1.3 V recovered within
+143 us of the rail's return with an earlier hold reference (``make dip`` on
+commit 2ced74f), which has not been rerun since. A rail that steps from
+1.62 to 1.98 V while the start-up runs takes up to 128.0 us to settle
+(step_start_settle at ss_cold, run Q2).
 Every bench feeds it through 10 ohm with no decoupling capacitor, and every
 row above is measured that way. Supply ripple moves the mean output current.
 The ripple_shift row is the shift for 50 mVpp of square ripple at 10 MHz

@@ -1691,8 +1691,8 @@ temp set to 70). The sign-off corners pair ss with 0 C only, and the
 crossings had no case of ss or tt at 70 C, so no run had seen it.
 
 Cause.
-  The held current fell by about 0.2 to 0.25 % per degree against the
-  core's final current. The stack's gate sat two diode drops up, so its
+  The held current fell by about 0.25 % per degree against the core's
+  final current. The stack's gate sat two diode drops up, so its
   overdrive carried one V_TH more than the stack's own, and the fall of
   that V_TH with temperature outweighed the rise of the diodes' small
   overdrive. At ss and 70 C the start-up held the core 16.9 % low, vbias
@@ -1770,6 +1770,274 @@ fell 7 %. It draws 1.69 to 1.81 uA at tt over the rail
 while the start-up runs, against 1.00 to 1.12 uA, and nothing once
 released.
 
+Start-up figures with the tracking hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From run Q2 (``.ci/run`` on a fresh clone of commit 86ca89b), worst
+output, free and held starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Settle
+     - Held error
+     - vbias error
+     - vb - va error
+     - Release step
+     - Peak
+   * - tt, 1 us to 1.62 V
+     - 114.0 us
+     - 3.52 %
+     - 3.0 mV
+     - 2.33 mV
+     - 0.03 %
+     - 119.5 nA
+   * - tt, 1 us to 1.98 V
+     - 101.6 us
+     - 1.06 %
+     - 10.0 mV
+     - 3.28 mV
+     - 0.42 %
+     - 143.9 nA
+   * - tt, 1 ms to 1.62 V
+     - 75.5 us
+     - 10.59 %
+     - 37.5 mV
+     - 3.35 mV
+     - 0.59 %
+     - 120.8 nA
+   * - tt, 1 ms to 1.98 V
+     - 69.3 us
+     - 8.28 %
+     - 37.4 mV
+     - 2.90 mV
+     - 0.49 %
+     - 126.2 nA
+   * - ss_cold, 1 us to 1.62 V
+     - 115.5 us
+     - 1.55 %
+     - 1.9 mV
+     - 0.97 mV
+     - 0.09 %
+     - 112.6 nA
+   * - ss_cold, 1 us to 1.98 V
+     - 117.9 us
+     - 3.09 %
+     - 8.9 mV
+     - 0.77 mV
+     - 0.42 %
+     - 136.1 nA
+   * - ss_cold, 1 ms to 1.62 V
+     - 90.0 us
+     - 6.01 %
+     - 19.3 mV
+     - 1.28 mV
+     - 0.61 %
+     - 113.3 nA
+   * - ss_cold, 1 ms to 1.98 V
+     - 69.8 us
+     - 3.95 %
+     - 21.0 mV
+     - 0.67 mV
+     - 0.41 %
+     - 119.4 nA
+   * - ff_hot, 1 us to 1.62 V
+     - 132.1 us
+     - 6.31 %
+     - 6.0 mV
+     - 1.49 mV
+     - 0.20 %
+     - 128.2 nA
+   * - ff_hot, 1 us to 1.98 V
+     - 91.6 us
+     - 1.69 %
+     - 11.7 mV
+     - 6.32 mV
+     - 0.34 %
+     - 150.4 nA
+   * - ff_hot, 1 ms to 1.62 V
+     - 83.9 us
+     - 10.38 %
+     - 36.2 mV
+     - 5.75 mV
+     - 0.25 %
+     - 129.8 nA
+   * - ff_hot, 1 ms to 1.98 V
+     - 85.7 us
+     - 16.35 %
+     - 94.6 mV
+     - 15.19 mV
+     - 0.54 %
+     - 133.3 nA
+   * - ss, 70 C, 1 us to 1.62 V
+     - 124.8 us
+     - 3.22 %
+     - 4.9 mV
+     - 2.17 mV
+     - 0.13 %
+     - 114.7 nA
+   * - ss, 70 C, 1 us to 1.98 V
+     - 105.2 us
+     - 0.81 %
+     - 7.1 mV
+     - 2.40 mV
+     - 0.34 %
+     - 129.5 nA
+   * - ss, 70 C, 1 ms to 1.62 V
+     - 87.7 us
+     - 10.69 %
+     - 43.5 mV
+     - 3.08 mV
+     - 0.34 %
+     - 115.9 nA
+   * - ss, 70 C, 1 ms to 1.98 V
+     - 80.4 us
+     - 8.07 %
+     - 40.9 mV
+     - 2.32 mV
+     - 0.23 %
+     - 119.7 nA
+   * - rail step, tt
+     - 111.1 us
+     - 1.08 %
+     - 10.0 mV
+     - 3.26 mV
+     - 0.41 %
+     - 145.9 nA
+   * - rail step, ss_cold
+     - 128.0 us
+     - 3.10 %
+     - 9.0 mV
+     - 0.76 mV
+     - 0.42 %
+     - 136.1 nA
+   * - rail step, ff_hot
+     - 97.0 us
+     - 1.72 %
+     - 10.9 mV
+     - 6.11 mV
+     - 0.33 %
+     - 152.9 nA
+
+Every case settles within 132.1 us, and the 150 us target is met in all
+19. At ss and 70 C the 1 us ramp to 1.62 V now settles in 124.8 us with
+the core held 3.2 % low, against 206.3 us and 16.9 % before. The hold
+sits 3.5 % under final at tt and 1.62 V, so that case settles in 114.0 us
+(98.2 us with the former hold in the same bench on commit b0d2c82), and
+the vbias errors at the hand-over with 1.98 V fell from 17 to 27 mV to 9 to
+12 mV. The hand-over rows that stay out of reach read their best figures
+so far (signoff/pending).
+
+Supply current by phase at tt with the 1 us ramp, from the free start's
+supply column in run Q2, against the same bench on commit b0d2c82 with the
+former hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - 1.62 V
+     - 1.98 V
+   * - Arm, first 10 us after the rail is up
+     - 6.2 uA (5.1 uA)
+     - 10.4 uA (8.9 uA)
+   * - Then to the hand-over
+     - 6.1 uA, to 68.0 us (5.6 uA, to 61.2 us)
+     - 7.8 uA, to 63.3 us (7.7 uA, to 55.3 us)
+   * - Settled
+     - 2.16 uA (2.16 uA)
+     - 2.20 uA (2.20 uA)
+   * - Peak, when the hold reference starts
+     - 45.5 uA (26.5 uA)
+     - 95.9 uA (56.1 uA), 0.3 us above 20 uA
+
+Other rows moved as follows, run Q2 against run G (the former README's
+figures for the rows that do not come from the start-up benches). The
+settled state has the hold reference off, so only the rows that see its
+idle devices moved beyond the printed digits. ripple_shift reads 0.162,
+0.161 and 0.141 % against 0.128, 0.178 and 0.008 %, which costs 6.7 % of
+its margin at ff_hot, and the model's kripple follows it. mismatch_out2
+reads 0.025 against 0.024. phase_margin_release reads 78.7, 85.4 and
+64.7 degrees against 69.1, 83.6 and 57.0, because the handover bench now
+releases at 96 to 99 nA instead of 105 to 119 nA. No row lost more than a
+tenth of its margin.
+
+Start-up with mismatch, tracking hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make startup-mismatch`` on commit 86ca89b runs 10 fixed-seed samples
+with ss and ff transistors (the passives of ss_cold and ff_hot) at 0 and
+70 C, each at 1.62 and 1.98 V, with the 1 us ramp (free and held starts,
+worst output). The target now sets the temperature itself, so the cases at
+70 C with ss transistors are sampled too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Settle, 10 samples
+     - Over 150 us
+     - Dead time, worst
+     - Peak, worst
+     - Held error, worst
+   * - ss, 0 C, 1.62 V
+     - 81.2 to 183.6 us
+     - 8
+     - 7.31 us
+     - 125.6 nA
+     - 9.8 %
+   * - ss, 0 C, 1.98 V
+     - 104.6 to 172.6 us
+     - 4
+     - 2.12 us
+     - 150.8 nA
+     - 12.8 %
+   * - ss, 70 C, 1.62 V
+     - 107.3 to 178.8 us
+     - 8
+     - 6.72 us
+     - 125.5 nA
+     - 9.9 %
+   * - ss, 70 C, 1.98 V
+     - 98.3 to 165.6 us
+     - 3
+     - 2.09 us
+     - 142.1 nA
+     - 8.3 %
+   * - ff, 0 C, 1.62 V
+     - 93.2 to 154.3 us
+     - 1
+     - 3.12 us
+     - 140.3 nA
+     - 12.2 %
+   * - ff, 0 C, 1.98 V
+     - 66.2 to 139.5 us
+     - 0
+     - 1.47 us
+     - 182.3 nA
+     - 10.5 %
+   * - ff, 70 C, 1.62 V
+     - 127.5 to 149.7 us
+     - 0
+     - 2.89 us
+     - 140.2 nA
+     - 12.6 %
+   * - ff, 70 C, 1.98 V
+     - 89.1 to 138.4 us
+     - 0
+     - 1.87 us
+     - 165.0 nA
+     - 8.5 %
+
+Every sample settles within 183.6 us, peaks at most 182.3 nA and is dead
+for at most 7.31 us, so the release's bar (200 us and 200 nA in every
+sample) is met. The slowest samples are at ss. A separate run of 12
+samples at ss, 70 C and 1.62 V (``signoff sim signoff/azuref.toml startup
+--corner ss_cold --at temp=70 --at vdd=1.62 --at ramp=1u --samples 12`` on
+the same commit) settles in 104.5 to 181.3 us, and its first ten samples
+match those above.
+
 Failures met on the way, in the scratch decks above or in ``signoff sim``
 of the bench named on the working copy:
 
@@ -1837,12 +2105,16 @@ Crossings
 ``make crossings`` runs the op, loop and handover benches and the startup
 bench once at the crossings of the specification's ranges, with the core and
 the bias generator extracted, from crossings/azuref_crossings.toml, which CI
-does not run. The figures below come from ``make crossings`` on commit
-2ced74f, that is ``signoff sim crossings/azuref_crossings.toml op loop
-handover --corner ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc`` and
+does not run. It then runs the startup bench with tt, ss and ff transistors
+(R and C nominal, high and low) at 0 and 70 C and at 1.62 and 1.98 V. The
+figures below come from ``make crossings`` on commit 86ca89b, that is
+``signoff sim crossings/azuref_crossings.toml op loop handover --corner
+ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc``, ``signoff sim
+crossings/azuref_crossings.toml startup --corner
+ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --at ramp=1u,1m`` and
 ``signoff sim crossings/azuref_crossings.toml startup --corner
-ss_cold_high,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --at ramp=1u,1m``. The
-start-up ends at the corner's own supply.
+tt_grid,ss_grid,ff_grid --at temp=0,70 --at vdd=1.62,1.98 --at
+ramp=1u,1m``. The start-up ends at the corner's own supply.
 
 .. list-table::
    :header-rows: 1
@@ -1858,50 +2130,116 @@ start-up ends at the corner's own supply.
      - 99.47 nA
      - 2.18 uA
      - 84.4 deg at 7.10 kHz
-     - 151 nA, 65.1 deg at 17.4 kHz
-     - 191.8 us, 173.9 us
-     - 189.7 nA, 137.0 nA
+     - 100 nA, 84.1 deg at 7.23 kHz
+     - 117.9 us, 69.8 us
+     - 136.1 nA, 119.4 nA
    * - ff, 70 C, 1.62 V, low R and C
      - 102.53 nA
      - 2.20 uA
      - 62.2 deg at 11.4 kHz
-     - 84 nA, 73.4 deg at 7.5 kHz
-     - 188.8 us, 131.5 us
-     - 112.2 nA, 114.1 nA
+     - 95 nA, 66.6 deg at 9.82 kHz
+     - 132.1 us, 83.9 us
+     - 128.2 nA, 129.8 nA
    * - ff, 0 C, 1.8 V (the state of DR8)
      - 101.76 nA
      - 2.21 uA
      - 80.8 deg at 8.41 kHz
-     - 143 nA, 62.6 deg at 17.4 kHz
-     - 170.1 us, 153.7 us
-     - 191.7 nA, 161.8 nA
+     - 98 nA, 81.9 deg at 7.75 kHz
+     - 69.1 us, 67.7 us
+     - 144.9 nA, 135.0 nA
    * - ss, 27 C, 1.8 V, low R and C
      - 99.39 nA
      - 2.15 uA
      - 70.7 deg at 10.1 kHz
-     - 114 nA, 62.3 deg at 13.4 kHz
-     - 144.8 us, 104.3 us
-     - 139.5 nA, 121.3 nA
+     - 98 nA, 71.6 deg at 9.74 kHz
+     - 61.3 us, 55.1 us
+     - 124.6 nA, 118.4 nA
    * - ff, 27 C, 1.8 V, high R and C
      - 101.62 nA
      - 2.20 uA
      - 82.4 deg at 7.44 kHz
-     - 123 nA, 75.4 deg at 11.1 kHz
-     - 176.5 us, 155.6 us
-     - 166.7 nA, 146.9 nA
+     - 97 nA, 83.5 deg at 6.80 kHz
+     - 79.2 us, 77.3 us
+     - 141.9 nA, 134.9 nA
 
-Every output ended alive (99.38 to 102.50 nA) and the three outputs agreed
+Every output ended alive (99.38 to 102.53 nA) and the three outputs agreed
 to the printed digits at every crossing. Every start-up settles within
-200 us and peaks below 200 nA, and the dead time stays at most 6.8 us. The
+200 us and peaks below 200 nA, and the dead time stays at most 2.9 us. The
 two crossings that are also cases of the sign-off corners (ss, 0 C, 1.98 V
 and ff, 70 C, 1.62 V) read the same figures as those cases, because the
 lock's ss_cold takes high R and C and ff_hot low R and C. The DR8 state
-(ff, 0 C, 1.8 V) now peaks at 191.7 nA with the 1 us ramp, the highest of
-the crossings, because the held current there is 43 % high. No crossing
-made a block stop working, so no new row was added. The hand-over current
-spans 0.82 to 1.52 times nominal, and the margin at the hand-over is at
-least 62.3 degrees at every crossing. The held errors at the hand-over are
-16 to 58 % (Hand-over and re-arm above).
+(ff, 0 C, 1.8 V) now peaks at 144.9 nA, against 191.7 nA with the hold
+before the copy of the core's law, because the held current there is
+within a few percent of final. No crossing made a block stop working, so
+no new row was added. The hand-over current spans 0.95 to 1.00 times
+nominal, and the margin at the hand-over is at least 66.6 degrees at
+every crossing.
+
+The startup bench over the process, temperature and supply grid (worst
+output, free and held starts):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature, rail
+     - Settle, 1 us and 1 ms ramp
+     - Peak, 1 us and 1 ms ramp
+     - Held error, 1 us and 1 ms ramp
+   * - tt, 0 C, 1.62 V
+     - 115.1 us, 78.5 us
+     - 117.8 nA, 119.6 nA
+     - 3.00 %, 9.16 %
+   * - tt, 0 C, 1.98 V
+     - 100.9 us, 67.5 us
+     - 146.8 nA, 126.2 nA
+     - 1.85 %, 6.73 %
+   * - tt, 70 C, 1.62 V
+     - 131.6 us, 75.7 us
+     - 120.0 nA, 121.7 nA
+     - 4.84 %, 14.62 %
+   * - tt, 70 C, 1.98 V
+     - 101.1 us, 72.6 us
+     - 138.4 nA, 125.6 nA
+     - 0.53 %, 11.57 %
+   * - ss, 0 C, 1.62 V
+     - 115.5 us, 90.0 us
+     - 112.6 nA, 113.3 nA
+     - 1.55 %, 6.01 %
+   * - ss, 0 C, 1.98 V
+     - 117.9 us, 69.8 us
+     - 136.1 nA, 119.4 nA
+     - 3.09 %, 3.95 %
+   * - ss, 70 C, 1.62 V
+     - 124.8 us, 87.7 us
+     - 114.7 nA, 115.9 nA
+     - 3.22 %, 10.69 %
+   * - ss, 70 C, 1.98 V
+     - 105.2 us, 80.4 us
+     - 129.5 nA, 119.7 nA
+     - 0.81 %, 8.07 %
+   * - ff, 0 C, 1.62 V
+     - 123.0 us, 64.4 us
+     - 126.5 nA, 128.0 nA
+     - 4.22 %, 12.58 %
+   * - ff, 0 C, 1.98 V
+     - 88.1 us, 78.4 us
+     - 163.7 nA, 134.6 nA
+     - 0.93 %, 10.03 %
+   * - ff, 70 C, 1.62 V
+     - 132.1 us, 83.9 us
+     - 128.2 nA, 129.8 nA
+     - 6.31 %, 10.38 %
+   * - ff, 70 C, 1.98 V
+     - 91.6 us, 85.7 us
+     - 150.4 nA, 133.3 nA
+     - 1.69 %, 16.35 %
+
+Every case settles within 132.1 us, peaks at most 163.7 nA and is dead for
+at most 6.5 us. tt at 70 C and 1.62 V, where the former hold held the
+core 12.0 % low and settled in 164.5 us (``signoff sim`` of the startup
+bench on commit b0d2c82), now settles in 131.6 us with the core held
+4.8 % low. The cases of ss
+at 0 C and ff at 70 C repeat the sign-off corners' figures.
 
 Layout
 ------

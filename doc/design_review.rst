@@ -221,11 +221,11 @@ plan added the two R cases.
        44.5 mV low, and the output settles on the 31 to 41 us mode of the
        bias generator's positive-feedback loop.
      - high
-     - Partly met. The hold current now comes from a small copy of the
-       core's law (Hand-over attempt 4), centred on final at 1.62 V, and
-       the held current is within 3.8 % of final in every case with the
-       1 us ramp but this one (7.4 %). This case settles in 141.1 us
-       instead of 188.8 us, and every start-up within 141.1 us (run K). The release step is met
+     - Partly met. The hold current comes from a small copy of the core's
+       law (Hand-over attempt 4, reworked for DR31), and the held current
+       is within 3.6 % of final in every case with the 1 us ramp but this
+       one (6.3 %). This case settles in 132.1 us instead of 188.8 us, and
+       every start-up within 132.1 us (run Q2). The release step is met
        everywhere. The held current and the vbias and vb - va rows stay
        out of reach in signoff/pending with their best figures, after the
        four recorded attempts.
@@ -236,13 +236,10 @@ plan added the two R cases.
      - 10 mismatch samples at ff_hot with 1.62 V: six miss 200 us, and at
        ss_cold with 1.98 V three exceed 200 nA of peak.
      - high
-     - Not met. ``make startup-mismatch`` samples both supply ends at
-       ss_cold and ff_hot, 40 samples. On commit b4b163e (the present
-       design) one sample at ss_cold and 1.62 V settles in 206.6 us with
-       the hold 16.3 % low. With the hold about 4 % high (commit 832c277,
-       recorded in the Design notes) every sample settled within 190.3 us
-       and peaked at most 165.5 nA, but that version sent the temperature
-       walk at tt to the dead core and was taken back.
+     - Met. ``make startup-mismatch`` samples ss and ff transistors at 0
+       and 70 C and both supply ends, 80 samples. On commit 86ca89b every
+       sample settles within 183.6 us and peaks at most 182.3 nA (Design
+       notes, Hold that tracks temperature).
      - ``make startup-mismatch``, outside CI.
    * - DR21
      - ss_cold, 1.62 V, dip to 1.0 V for 50 us. The core stays half alive,
@@ -251,9 +248,8 @@ plan added the two R cases.
      - Met. The start-up re-arms when the rail falls within about 0.4 V of
        vbias after a release, through a latch that a slow first ramp cannot
        trip. Every dip of the dip bench at ss_cold and ff_hot recovered
-       within 142.6 us on commit 2ced74f (not rerun with the copy hold),
-       and the disturb bench's dips recover within 126.8 us at every
-       corner (run K).
+       within 142.6 us on commit 2ced74f (not rerun since), and the disturb
+       bench's dips recover within 120.7 us at every corner (run Q2).
      - ``make dip`` (24 cases, outside CI) and the ``disturb`` bench with
        its dip to 1.0 V for 50 us (rows disturb_recover and
        disturb_rearm_step).
@@ -262,8 +258,8 @@ plan added the two R cases.
        follows the rail and settling takes 201.8 us.
      - medium
      - Met. The hold current moves about 1 % over the rail, and the case
-       settles in 146.0 us at ss_cold with the held current 3.7 % high
-       (run K).
+       settles in 128.0 us at ss_cold with the held current 3.1 % high
+       (run Q2).
      - ``startup_step`` bench (rows step_start_settle, step_start_dead,
        step_start_peak and the four step_start hand-over rows).
    * - DR23

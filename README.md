@@ -25,7 +25,7 @@ doc/datasheet.rst is the user guide: pins, operating conditions, every figure at
 
 ## Results
 
-The hold was taken back from the W 0.62 triode units of commit 832c277 to the W 0.6 of commit b4b163e, because the former sent the temperature walk at tt to the dead core (Design notes, Hold from the core's law). For the present design, run K (`make release` on a fresh clone of b4b163e) gives startup_settle 74.6 to 141.1 us, step_start_settle at most 146.0 us, disturb_recover at most 126.8 us and step_start_held_error at most 3.74 %, and one of the 40 mismatch samples settles in 206.6 us, which misses the release's bar. The start-up, step-start and disturb rows below come from run L, `make release` on a fresh clone of commit 832c277 on 2026-12-25, whose startup, startup_step and disturb benches are those of the present design. The other rows come from run G, the sign-off run of signoff/azuref.toml that `.ci/run` made through `make test` on a fresh clone of commit 2ced74f with an empty HOME on 2026-12-25, because the hold reference that changed since is off in the settled state and run L's settled-state benches used a power-up that was taken back (Design notes, Hold from the core's law). The core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics with estimated wire loads. signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V, ss_cold is ss, 0 C, 1.62 V with high R and C, and ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows cover the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with ctrl held low until the rail reaches 1.62 V. The step-start rows come from a 1 us ramp to 1.62 V and a step to 1.98 V in 1 us at 21 us, at every corner.
+Every figure below comes from run Q2, the sign-off run of signoff/azuref.toml that `.ci/run` made through `make test` on a fresh clone of commit 86ca89b with an empty HOME on 2026-12-26. The core and the bias generator are their extracted layouts (capacitance only) and the amplifier, start-up and mirror are their schematics with estimated wire loads. signoff calls such a row "on the schematic", because three blocks have no layout. Corners: tt is 27 C and 1.8 V, ss_cold is ss, 0 C, 1.62 V with high R and C, and ff_hot is ff, 70 C, 1.98 V with low R and C. The start-up rows cover the 1 us and 1 ms ramps to 1.62 and 1.98 V, free and with ctrl held low until the rail reaches 1.62 V. startup_settle_slow_hot runs the same cases with ss transistors and the passives of ss_cold at 70 C. The step-start rows come from a 1 us ramp to 1.62 V and a step to 1.98 V in 1 us at 21 us, at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -35,29 +35,31 @@ The hold was taken back from the W 0.62 triode units of commit 832c277 to the W 
 | temp_drift_typical (stretch) | at most 1 % | 0.95 % |  |  | core and bias generator extracted | met, gates nothing |
 | line_regulation | at most 1 % | 0.059 % | 0.016 % | 0.076 % | core and bias generator extracted | met |
 | supply_current | at most 2.5 uA | 2.18 uA |  |  | core and bias generator extracted | met |
-| ripple_shift | at most 2 % | 0.128 % | 0.178 % | 0.008 % | core and bias generator extracted | met |
-| supply_sensitivity (stretch) | at most 10 %/V | 87.1 %/V | 98.9 %/V | 76.0 %/V | core and bias generator extracted | missed, gates nothing |
-| startup_settle | at most 200 us | 85.5 to 143.8 us | 80.9 to 152.3 us | 88.0 to 135.9 us | core and bias generator extracted | met |
+| ripple_shift | at most 2 % | 0.162 % | 0.161 % | 0.141 % | core and bias generator extracted | met |
+| supply_sensitivity (stretch) | at most 10 %/V | 86.3 %/V | 97.9 %/V | 75.3 %/V | core and bias generator extracted | missed, gates nothing |
+| startup_settle | at most 200 us | 69.3 to 114.0 us | 69.8 to 117.9 us | 83.9 to 132.1 us | core and bias generator extracted | met |
+| startup_settle_slow_hot (own row) | at most 200 us |  | 80.4 to 124.8 us at 70 C |  | core and bias generator extracted | met |
 | startup_alive | at least 50 nA | 100.46 to 100.52 nA | 99.47 to 99.48 nA | 102.43 to 102.50 nA | core and bias generator extracted | met |
-| startup_dead (own row) | at most 10 us | 0.00 to 5.72 us | 0.00 to 7.23 us | 0.00 to 5.22 us | core and bias generator extracted | met |
-| startup_peak (own row) | at most 200 nA | 125.6 to 149.7 nA | 117.4 to 141.7 nA | 131.2 to 152.0 nA | core and bias generator extracted | met |
-| handover_held_error (own row) | at most 4 % | 2.23 to 17.1 % | 2.98 to 13.5 % | 1.54 to 22.3 % | core and bias generator extracted | out of reach, in signoff/pending |
-| handover_vbias_error (own row) | at most 1 mV | 10.2 to 55.3 mV | 7.6 to 36.4 mV | 3.1 to 117.7 mV | core and bias generator extracted | out of reach, in signoff/pending |
-| handover_vba_error (own row) | at most 0.6 mV | 0.51 to 3.27 mV | 0.68 to 2.52 mV | 2.49 to 17.5 mV | core and bias generator extracted | out of reach, in signoff/pending |
-| handover_release_step (own row) | at most 1 % | 0.26 to 0.81 % | 0.01 to 0.84 % | 0.79 to 0.90 % | core and bias generator extracted | met |
-| step_start_settle (own row) | at most 200 us | 153.5 us | 162.7 us | 104.2 us | core and bias generator extracted | met |
-| step_start_dead, step_start_peak (own rows) | at most 10 us, 200 nA | 5.72 us, 151.8 nA | 7.23 us, 141.6 nA | 5.22 us, 154.8 nA | core and bias generator extracted | met |
-| step_start hand-over rows (own rows) | 4 %, 1 mV, 0.6 mV, 1 % | 8.08 %, 34.9 mV, 3.25 mV, 0.69 % | 8.59 %, 25.6 mV, 1.46 mV, 0.52 % | 1.45 %, 31.4 mV, 4.06 mV, 0.77 % | core and bias generator extracted | run L (W 0.62); in run K (present design) the held error is met at 3.74 % and the release step too, vbias and vb - va out of reach, in signoff/pending |
+| startup_dead (own row) | at most 10 us | 0.00 to 3.55 us | 0.00 to 4.50 us | 0.00 to 2.80 us | core and bias generator extracted | met |
+| startup_peak (own row) | at most 200 nA | 119.5 to 143.9 nA | 112.6 to 136.1 nA | 128.2 to 150.4 nA | core and bias generator extracted | met |
+| handover_held_error (own row) | at most 4 % | 1.06 to 10.6 % | 1.55 to 6.01 % | 1.69 to 16.4 % | core and bias generator extracted | out of reach, in signoff/pending |
+| handover_vbias_error (own row) | at most 1 mV | 3.0 to 37.5 mV | 1.9 to 21.0 mV | 6.0 to 94.6 mV | core and bias generator extracted | out of reach, in signoff/pending |
+| handover_vba_error (own row) | at most 0.6 mV | 2.33 to 3.36 mV | 0.67 to 1.28 mV | 1.49 to 15.2 mV | core and bias generator extracted | out of reach, in signoff/pending |
+| handover_release_step (own row) | at most 1 % | 0.03 to 0.59 % | 0.09 to 0.61 % | 0.20 to 0.54 % | core and bias generator extracted | met |
+| step_start_settle (own row) | at most 200 us | 111.1 us | 128.0 us | 97.0 us | core and bias generator extracted | met |
+| step_start_dead, step_start_peak (own rows) | at most 10 us, 200 nA | 3.55 us, 145.9 nA | 4.50 us, 136.1 nA | 2.80 us, 152.9 nA | core and bias generator extracted | met |
+| step_start_held_error, step_start_release_step (own rows) | at most 4 %, 1 % | 1.08 %, 0.41 % | 3.10 %, 0.42 % | 1.72 %, 0.33 % | core and bias generator extracted | met |
+| step_start_vbias_error, step_start_vba_error (own rows) | at most 1 mV, 0.6 mV | 9.98 mV, 3.26 mV | 8.95 mV, 0.76 mV | 10.9 mV, 6.11 mV | core and bias generator extracted | out of reach, in signoff/pending |
 | phase_margin | at least 45 deg | 77.5 deg | 84.8 deg | 62.4 deg | core and bias generator extracted | met |
-| phase_margin_release (own row) | at least 45 deg | 69.1 deg, 118.9 nA | 83.6 deg, 105.0 nA | 57.0 deg, 111.1 nA | core and bias generator extracted | met |
+| phase_margin_release (own row) | at least 45 deg | 78.7 deg, 97.4 nA | 85.4 deg, 96.2 nA | 64.7 deg, 98.6 nA | core and bias generator extracted | met |
 | phase_margin_low (own row) | at least 45 deg | 83.8 deg | 87.4 deg | 75.4 deg | core and bias generator extracted | met |
 | step_recover (own row, stretch) | no limit | 65.0 us | 71.8 us | 59.9 us | core and bias generator extracted | measured |
-| disturb_recover (own row) | at most 150 us | 33.4 to 134.7 us | 0.0 to 118.0 us | 38.4 to 129.3 us | core and bias generator extracted | met |
+| disturb_recover (own row) | at most 150 us | 33.2 to 93.1 us | 0.0 to 87.0 us | 38.3 to 120.7 us | core and bias generator extracted | met |
 | disturb_rearm_step (own row) | 0 | 0 | 0 | 0 | core and bias generator extracted | met |
-| operating current of the temp, trim, psr, loop, handover and noise benches (own rows) | 90 to 115 nA | 100.50 to 100.51 nA | 99.48 to 99.49 nA | 102.44 to 102.46 nA | core and bias generator extracted | met |
-| their operating point against the power-up (own rows) | at most 0.1 % | 0.0015 to 0.0023 % | 0.0016 to 0.0025 % | 0.0007 to 0.0012 % | core and bias generator extracted | met |
+| operating current of the temp, trim, psr, loop, handover and noise benches (own rows) | 90 to 115 nA | 100.50 to 100.51 nA | 99.48 to 99.49 nA | 102.45 to 102.46 nA | core and bias generator extracted | met |
+| their operating point against the power-up (own rows) | at most 0.1 % | 0.0003 to 0.0004 % | 0.0003 to 0.0004 % | 0.0003 to 0.0009 % | core and bias generator extracted | met |
 | temp_walk_step (own row) | at most 2 % | 0.155 % | 0.159 % | 0.150 % | core and bias generator extracted | met |
-| mismatch_out1 to 3 | sigma/mean at most 0.05 | 0.024, 0.024, 0.025 | | | core and bias generator extracted, 30 samples | met |
+| mismatch_out1 to 3 | sigma/mean at most 0.05 | 0.024, 0.025, 0.025 | | | core and bias generator extracted, 30 samples | met |
 | trim_monotonic | 1 | 1 | 1 | 1 | core and bias generator extracted | met |
 | trim_range (stretch) | no limit | 28.3 % | 28.3 % | 27.9 % | core and bias generator extracted | measured |
 | trim_step (stretch) | no limit | 4.05 % | 4.08 % | 4.39 % | core and bias generator extracted | measured |
@@ -70,9 +72,9 @@ The hold was taken back from the W 0.62 triode units of commit 832c277 to the W 
 | temp_drift_extracted, bias generator run | at most 3 % | 0.95 % | 1.00 % | 0.90 % | bias generator extracted, other blocks schematic | met, SIGNOFF PASS |
 | DRC and LVS, core and bias generator | zero errors, match | pass | | | layout | met |
 
-No release has been cut. `signoff run signoff/azuref.toml` ends in SIGNOFF OPEN, and `signoff run --release` fails, because signoff/pending holds a row that the sign-off reads and that is not out of reach: the planted MD2 feed fault is not shown caught, since its faulted copy's model bench falls back to the transient operating point in the trim deck at ss_cold (run K, `make release` on commit b4b163e). The five hand-over rows that are still missed stand out of reach after the four recorded attempts (Hand-over attempt 1 to 4), which may stand at a release. The release's bar for the start-up is also missed: of the 40 mismatch samples of `make startup-mismatch` on b4b163e (the present design), one settles in 206.6 us against 200 us. The W 0.62 version of 832c277 met that bar (all 40 within 190.3 us, peak at most 165.5 nA) but was taken back. In run K the start-up settles within 141.1 us in every sign-off case and within 146.0 us with the rail step.
+No release has been cut. `signoff run signoff/azuref.toml` ends in SIGNOFF OPEN, and `signoff run --release` fails, because signoff/pending holds an item that the sign-off reads and that is not out of reach: the planted MD2 feed fault is not shown caught, since in its faulted copy the model bench's trim deck at tt falls back to ngspice's transient operating point, so model_drift gives no value there (run Q2). The five hand-over rows that are still missed stand out of reach after the four recorded attempts (Hand-over attempt 1 to 4), which may stand at a release. The start-up settles within 132.1 us in every sign-off case, within 124.8 us at ss and 70 C and within 128.0 us with the rail step. The release's bar for the start-up under mismatch is met: the 80 samples of `make startup-mismatch` on 86ca89b (ss and ff at 0 and 70 C, both supply ends) settle within 183.6 us and peak at most 182.3 nA.
 
-Faults: the swapped amplifier inputs fail iout_typical (202.0 nA in run G), and the dropped MR unit fails LVS in the core configuration. MD2 fed from five pg units instead of twenty failed model_drift (4.47 to 4.87 %) in run G, but is not shown caught with the present start-up (above). `make startup-mismatch` was rerun on 832c277 and is recorded in the Design notes. `make crossings` and `make dip` were last run on 2ced74f, before the present hold, and are recorded there.
+Faults: the swapped amplifier inputs fail iout_typical (30.6 nA in run Q2), and the dropped MR unit fails LVS in the core configuration. MD2 fed from five pg units instead of twenty is not shown caught (above). `make startup-mismatch` and `make crossings` were run on 86ca89b, and `make dip` last on 2ced74f, before the present hold. All three are recorded in the Design notes.
 
 ## Pins
 
@@ -115,10 +117,10 @@ You need the chip machine image: ngspice 45, OpenVAF, Magic 8.3, the SKY130 PDK 
 | `make test` | runs pytest, draws the layouts, then `signoff run` on every configuration in signoff/ side by side (the drawn blocks on two cores each, at a lower priority), then prints each log and signoff/pending |
 | `make release` | draws the layouts, then `signoff run --release` on every configuration in the same way |
 | `make temp CORNER=ff_hot` | runs one bench at one corner (op, trim, temp, line, ripple, psr, startup, startup_step, disturb, step, loop, handover, noise) |
-| `make startup-mismatch` | runs the startup bench with 10 mismatch samples at ss_cold and ff_hot, 1 us ramp, both supply ends, outside CI |
+| `make startup-mismatch` | runs the startup bench with 10 mismatch samples with ss and ff transistors at 0 and 70 C, 1 us ramp, both supply ends, outside CI |
 | `make dip` | runs the dip bench at ss_cold and ff_hot for dips to 0.6, 0.9, 1.0 and 1.3 V of 2, 20 and 50 us, outside CI |
 | `make overdrive CORNER=tt` | runs the overdrive design bench, which has no row |
-| `make crossings` | runs op, loop, handover and startup once at the crossings of the supply, temperature and process ranges, outside CI |
+| `make crossings` | runs op, loop, handover and startup once at the crossings of the supply, temperature and process ranges, then startup at tt, ss and ff over 0 and 70 C and 1.62 and 1.98 V, outside CI |
 | `make model CORNER=tt` | fits the Verilog-A model at one corner and compares it with the transistors |
 | `make model-sweep` | fits the model at the three corners, then runs it over 0 to 70 C in 1 C steps, 1.62 to 1.98 V in 10 mV steps, every trim code and 1 to 100 mVpp of ripple, outside CI |
 | `make plots RUN="..."` | draws the datasheet plots in doc/plots from the last sign-off run, naming that run on each; needs matplotlib, which CI does not install |
@@ -129,4 +131,4 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 
 Two parts of the specification are not built yet: the start-up trim search and the second 10 nA range, which it places in later releases. The trim search brings the first logic, and with it the logic items of the sign-off (a self-checking testbench, an Icarus reset test that fails on any unknown output, the kit's stock OpenROAD flow and a planted logic fault). Each of these parts stands as its own row in signoff/pending, under a key with no colon, until it lands.
 
-`.ci/run` on a fresh clone of 2ced74f with an empty HOME (run G) passed on 2026-12-25 on an 8-core machine in 15 min 40 s, with the previous start-up; its longest runs were the start-up runs with the 1 ms ramp at ff_hot (527 s to 1.98 V) and the model bench (205 to 278 s). Run L took 40 min 10 s because other simulations shared the machine, and is not a measure of CI time.
+`.ci/run` on a fresh clone of 86ca89b with an empty HOME (run Q2) passed on 2026-12-26 on an 8-core machine in 25 min 37 s. Its whole-reference spec check took 1,192 s and its faults check 310 s, with the drawn blocks' spec checks (940 and 996 s) running beside them at a lower priority. Its longest runs were the drawn blocks' temperature walks at tt (935 and 991 s) and the start-up runs with the 1 ms ramp at ss and 70 C (408 and 495 s) and at ff_hot (452 and 460 s).
