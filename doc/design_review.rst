@@ -315,6 +315,47 @@ plan added the two R cases.
        configurations run beside the whole reference. Figures before and
        after are in the Design notes, Operating points and CI time.
      - ``.ci/run`` on a clean clone, its time in the README.
+   * - DR26
+     - ss_cold, MD2 fed from five pg units. The faulted copy's trim deck
+       falls back to ngspice's transient operating point, so model_drift
+       has no figure and the fault reads as not caught.
+     - high
+     - Open. In run Q2 the fallback happens at tt. The trim deck does not
+       yet walk from code to code.
+     - Faults check of signoff/azuref.toml, item md2_feed_five_units in
+       signoff/pending.
+   * - DR27
+     - tt, temperature walk. A point solved a second time on the way back
+       fell to a false state through the transient fallback.
+     - medium
+     - Met. The walk solves each point once, outwards from the corner,
+       with nodesets on the start-up's leakage-set nodes and up to 5,000
+       Newton iterations. No transient fallback in any configuration in
+       run Q2. A point that fails is not re-solved at half the step.
+     - ``temp`` bench in all three configurations (rows temp_walk_step
+       and temp_powerup_match).
+   * - DR28
+     - tt, 1.8 V. The hold reference's own mismatch is about 7 % one
+       sigma.
+     - high
+     - Partly met. The reworked hold reference spreads 4.2 % one sigma
+       over 30 samples in a scratch deck, against the 3.3 % asked, and no
+       bench of the reference alone was added. Every start-up sample
+       settles within 183.6 us.
+     - ``make startup-mismatch`` (80 samples, outside CI).
+   * - DR29
+     - ss_cold, the rail drooping to 1.2 V. The collapse sensor does not
+       trip and the core stays half alive.
+     - medium
+     - Open, not worked yet.
+     - No run yet.
+   * - DR30
+     - ``.ci/run`` on b0d2c82 took 28 min 26 s, half of it two start-up
+       runs with the 1 ms ramp at ff_hot.
+     - medium
+     - Partly met. Those runs take 452 and 460 s in run Q2, but
+       ``.ci/run`` takes 23 to 26 min, over the 20 min asked.
+     - ``.ci/run`` on a clean clone, its time in the README.
    * - DR31
      - ss, 70 C, 1.62 V, 1 us ramp: start-up settled in 206.3 us, the hold
        16.9 % low.
@@ -347,6 +388,8 @@ A review of the next-release plan found DR15 to DR18, and a review of the
 timeline start-up as built found DR19 to DR25. DR23 to DR25 are faults of
 the benches and the CI time, fixed as the table says. DR19 to DR22 were
 worked as the table says, with the misses named there. DR15 to DR18 wait
-for the parts that they concern and are marked open. The re-arm, the
-raised precharge and the hold reference that copies the core's law have
-not had a review by anyone outside the design.
+for the parts that they concern and are marked open. A review of the
+copy-hold start-up as built found DR26 to DR30, entered as the table says,
+and the slow start-up at ss and 70 C was found afterwards (DR31). The
+re-arm, the raised precharge and the hold reference that copies the core's
+law have not had a review by anyone outside the design.

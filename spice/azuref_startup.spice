@@ -148,7 +148,7 @@ xd1 ds1 hgt ds2 vss sky130_fd_pr__nfet_01v8 w=0.63 l=12.5 ad=0.18 as=0.18 pd=1.8
 xd2 ds2 hgt ds3 vss sky130_fd_pr__nfet_01v8 w=0.63 l=12.5 ad=0.18 as=0.18 pd=1.84 ps=1.84
 xd3 ds3 hgt ds4 vss sky130_fd_pr__nfet_01v8 w=0.63 l=12.5 ad=0.18 as=0.18 pd=1.84 ps=1.84
 xd4 ds4 hgt vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=12.5 ad=0.18 as=0.18 pd=1.84 ps=1.84
-xcb hd hd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=12 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ cascode bias one drop up, which keeps the hold within 1 % down to 1.4 V at ss_cold
+xcb hd hd vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=12 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ cascode bias one drop up, which keeps the hold within 1 % down to 1.42 V at ss_cold
 
 * hold reference kick
 * The reference also rests at zero current. While a sits about 0.1 V
@@ -166,7 +166,7 @@ xbo b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 xao a holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xho hgt holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xro r holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ r, bc, hnc and the inner nodes of the stack and the diode would float between off devices, and the temperature walk then needs the transient fallback
-xhdo hd holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the diode alone leaves hd near 0.2 V for milliseconds, and the low-V_T cascodes then leak
+xhdo hd holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the former diode stack alone left hd near 0.2 V for milliseconds, and the low-V_T cascodes then leaked
 xr1o r1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr2o r2 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xds1o ds1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
